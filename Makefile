@@ -1,0 +1,24 @@
+# ebb-scan top Makefile.
+#   make          build and sign off the default cell set (CELLS), then the block
+#   make test     the same, then every test; ends with "N passed, N failed"
+# Each part's targets live in mk/<part>.mk.
+
+SHELL := /bin/bash
+ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+CELLS ?= dff_1
+BUILD ?= $(ROOT)/build
+MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC = magic -dnull -noconsole -rcfile $(MAGIC_RC)
+
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set: it must name the folder that holds sky130A)
+endif
+
+.PHONY: all test
+all:
+
+include $(sort $(wildcard $(ROOT)/mk/*.mk))
+
+test:
+	-$(MAKE) -k all
+	tclsh $(ROOT)/tests/all.tcl

@@ -1,0 +1,97 @@
+#!/usr/bin/env tclsh
+# all.tcl -- run every tests/*.test file and print one total.
+#
+# Each .test file runs in its own tclsh process (at most EBB_TEST_JOBS at a time,
+# default 4).  A file's counts are read from tcltest's closing line
+# "<file>: Total N Passed N Skipped N Failed N"; a file that prints no such line
+# (crash, syntax error, killed) counts as one failed test.  A skipped test counts
+# as failed: nothing may be skipped.  A failed test whose name starts a line of
+# unmet/*.txt is a listed miss: it is printed, and not counted as failed.
+# The last line is "N passed, N failed"; the exit code is 0 only when N failed is 0.
+#
+# Arguments: optional glob patterns of test files (default *.test).
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set jobs 4
+if {[info exists ::env(EBB_TEST_JOBS)]} {set jobs $::env(EBB_TEST_JOBS)}
+set pats [expr {[llength $argv] ? $argv : {*.test}}]
+set files {}
+foreach p $pats {lappend files {*}[lsort [glob -nocomplain -directory $here $p]]}
+set files [lsort -unique $files]
+
+# Listed misses: first field of each unmet line.
+set listed {}
+foreach f [glob -nocomplain -directory [file join $root unmet] *.txt] {
+    set fh [open $f]
+    foreach line [split [read $fh] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        lappend listed [string trim [lindex [split $line |] 0]]
+    }
+    close $fh
+}
+
+array set out {}
+set running {}
+proc start {f} {
+    global running
+    set fh [open |[list [info nameofexecutable] $f 2>@1] r]
+    fconfigure $fh -blocking 0
+    set ::buf($fh) ""
+    set ::name($fh) $f
+    fileevent $fh readable [list collect $fh]
+    lappend running $fh
+}
+proc collect {fh} {
+    append ::buf($fh) [read $fh]
+    if {[eof $fh]} {
+        fconfigure $fh -blocking 1
+        set rc [catch {close $fh}]
+        set ::out($::name($fh)) [list $rc $::buf($fh)]
+        set i [lsearch $::running $fh]
+        set ::running [lreplace $::running $i $i]
+        incr ::done
+    }
+}
+set queue $files
+set done 0
+while {[llength $queue] || [llength $running]} {
+    while {[llength $queue] && [llength $running] < $jobs} {
+        start [lindex $queue 0]
+        set queue [lrange $queue 1 end]
+    }
+    vwait done
+}
+
+set passed 0; set failed 0; set misses {}
+foreach f $files {
+    lassign $out($f) rc text
+    set tail [file tail $f]
+    puts "---- $tail"
+    puts -nonewline $text
+    set failednames {}
+    foreach {- n} [regexp -all -inline -line {^==== (\S+) FAILED} $text] {lappend failednames $n}
+    foreach {- n} [regexp -all -inline -line {^\+\+\+\+ (\S+) SKIPPED} $text] {lappend failednames $n}
+    if {![regexp -line {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $text - t p s fl]} {
+        puts "all.tcl: $tail printed no tcltest total (crash?): counted as 1 failed"
+        incr failed
+        continue
+    }
+    incr passed $p
+    set fcount [expr {$fl + $s}]
+    foreach n [lsort -unique $failednames] {
+        if {$n in $listed} {
+            lappend misses $n
+            incr fcount -1
+        }
+    }
+    if {$fcount < 0} {set fcount 0}
+    incr failed $fcount
+}
+if {[llength $misses]} {
+    puts "Listed misses (failing tests on the unmet list, not counted as failed):"
+    foreach m $misses {puts "  $m"}
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed ? 1 : 0}]
