@@ -39,3 +39,22 @@ Tool traps: ../shared/tool-facts.md (check them in our own tests; where a test f
   `set num_threads=1` / `.options` and env `OMP_NUM_THREADS=1`), iverilog, yosys, openroad, sta.
 - Models: `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt` (or ss).
 - Corners of the first release: tt = tt, 25 C, 1.80 V; ss = ss, 100 C, 1.60 V (the kit's ss_100C_1v60 Liberty).
+
+## Interfaces between parts (file names are fixed; change them only with every user updated)
+- Cell build (part `cell`): `make cells` (or `make $(BUILD)/dff_1/1_cell/dff_1.gds`) runs
+  `flow/1_cell.tcl` in Magic and writes `build/dff_1/1_cell/dff_1.mag`, the device subcells' .mag files
+  beside it (named `dff_1_<device>` e.g. `dff_1_XMmn_clk_1`), and `build/dff_1/1_cell/dff_1.gds` (top cell `dff_1`).
+  A copy of the tree builds the same way: `make -C COPY BUILD=COPY/build cells`.
+  The cell's .mag carries FIXED_BBOX, LEFclass CORE, LEFsite ebbdbl, LEFsymmetry "X Y", and port labels
+  CLK D Q (li1), VPWR VGND (met1), VPB (nwell), VNB (pwell), with port order as above.
+- Extraction (part `lvs`): `ebb::extract dff_1 [-rc]` writes `build/dff_1/3_lvs/dff_1.spice` (no parasitics,
+  ports in schematic order) and with -rc `build/dff_1/4_rc/dff_1.rc.spice` (subckt `dff_1`, same port order).
+- Characterisation (part `char`): `ebb::sim dff_1 -corners {tt ss}` reads the RC netlist (falls back to nothing:
+  missing netlist is an error) and writes `build/dff_1/6_char/<corner>.dict` (a Tcl dict of every figure) and
+  Liberty `build/dff_1/7_views/dff_1__tt_025C_1v80.lib`, `dff_1__ss_100C_1v60.lib`; library names
+  `ebb_scan__tt_025C_1v80`, `ebb_scan__ss_100C_1v60`.
+- Views (part `views`): `ebb::views dff_1` writes `build/dff_1/7_views/` {dff_1.lef, dff_1.cdl, dff_1.v, the
+  Liberty above}, and `ebb_site.lef` (SITE ebbdbl). Committed copies live in `views/` under the same names.
+- Verilog model `dff_1.v`: `module dff_1 (CLK, D, Q` plus `VPWR, VGND, VPB, VNB` under `ifdef USE_POWER_PINS`),
+  functional `always @(posedge CLK) Q <= D;` (with notifier-free behaviour), specify block delays read from the
+  tt Liberty.
