@@ -5,7 +5,12 @@
 all: cells
 cells: $(foreach c,$(CELLS),$(BUILD)/$(c)/1_cell/$(c).gds)
 
-$(BUILD)/%/1_cell/%.gds: $(ROOT)/flow/1_cell.tcl $(ROOT)/lib/ebb/cell.tcl $(ROOT)/lib/ebb/template.tcl $(ROOT)/lib/ebb/ebb.tcl $(ROOT)/cells/dff.tcl
-	@mkdir -p $(dir $@)
-	CELL=$* EBB_BUILD=$(BUILD) $(MAGIC) $(ROOT)/flow/1_cell.tcl </dev/null > $(dir $@)/1_cell.log 2>&1 || { cat $(dir $@)/1_cell.log; exit 1; }
-	@test -s $@ || { echo "1_cell: $@ was not written"; exit 1; }
+CELL_SRC := $(ROOT)/flow/1_cell.tcl $(wildcard $(ROOT)/lib/ebb/*.tcl) $(wildcard $(ROOT)/cells/*.tcl)
+
+define cell_rule
+$(BUILD)/$(1)/1_cell/$(1).gds: $(CELL_SRC)
+	@mkdir -p $$(dir $$@)
+	CELL=$(1) EBB_BUILD=$(BUILD) $(MAGIC) $(ROOT)/flow/1_cell.tcl </dev/null > $$(dir $$@)/1_cell.log 2>&1 || { cat $$(dir $$@)/1_cell.log; exit 1; }
+	@test -s $$@ || { echo "1_cell: $$@ was not written"; exit 1; }
+endef
+$(foreach c,$(CELLS),$(eval $(call cell_rule,$(c))))
