@@ -23,10 +23,10 @@
 .subckt dff_1 CLK D VGND VNB VPB VPWR Q
 * I1: clkb = !CLK
 XMmn_clk_1 clkb CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMmp_clk_1 clkb CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMmp_clk_1 clkb CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.60 l=0.15
 * I2: clkp = !clkb
 XMmn_clk_2 clkp clkb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMmp_clk_2 clkp clkb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMmp_clk_2 clkp clkb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.60 l=0.15
 * T1: m1 = !D while CLK low (enable devices on the rail side, data devices on the output side)
 XMmp_in_1 a1 clkp VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 XMmp_in_2 m1 D a1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
