@@ -383,6 +383,12 @@ test runner-tools-6.3 {a kit folder without sky130A fails the tools stage} -body
     list $rc [regexp {has no sky130A kit} $out]
 } -result {1 1}
 
+test runner-tools-6.4 {a FLOW_HOME without OpenROAD-flow-scripts fails the tools stage} -body {
+    lassign [runnertest::ci {echo "3 passed, 0 failed"}] d kit
+    lassign [runnertest::runci $d $kit {tools} [list FLOW_HOME [file join $d noflow]]] rc last out
+    list $rc [regexp {has no OpenROAD-flow-scripts Makefile} $out]
+} -result {1 1}
+
 test runner-ci-7.1 {a failed tools stage stops the stages after it} -body {
     lassign [runnertest::ci {touch ran; echo "3 passed, 0 failed"}] d kit
     set bin [runnertest::fakebin $d {sta}]
