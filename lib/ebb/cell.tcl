@@ -55,6 +55,13 @@ proc ebb::cell_::_check {family params} {
     set w [dict get $params w]
     if {[llength $w] % 2} {error "ebb::cell: -w needs pairs of group name and width, got '$w'"}
     set sizes [dict get $p sizes]
+    # the widest pfet each group may have: less where one of its devices is in a ta column
+    set pmax [dict create]
+    foreach col [dict get $r columns] {
+        set lim [expr {[dict get $col kind] eq "ta" ? $::ebb::t::wp_max_ta : $::ebb::t::wp_max}]
+        set grp [dict get $r devices [dict get $col p]]
+        if {![dict exists $pmax $grp] || $lim < [dict get $pmax $grp]} {dict set pmax $grp $lim}
+    }
     foreach {g v} $w {
         if {![dict exists $sizes $g]} {
             error "ebb::cell: -w: unknown device group '$g' (groups: [dict keys $sizes])"
@@ -68,8 +75,9 @@ proc ebb::cell_::_check {family params} {
             }
         } else {
             if {$v < 0.42 - 1e-9} {error "ebb::cell: -w $g $v: pfet W must be at least 0.42 um"}
-            if {$v > $::ebb::t::wp_max + 1e-9} {
-                error "ebb::cell: -w $g $v: pfet W above the template's $::ebb::t::wp_max um channel limit"
+            set lim [dict get $pmax $g]
+            if {$v > $lim + 1e-9} {
+                error "ebb::cell: -w $g $v: pfet W above the template's $lim um limit for this group"
             }
         }
         if {abs($v / 0.005 - round($v / 0.005)) > 1e-6} {
