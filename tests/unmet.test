@@ -146,5 +146,96 @@ test unmet-input-3.5 {two arguments fail} -body {
     lindex [unmettest::run a b] 0
 } -result 1
 
+
+# The README's session table agrees with the code and with the unmet list.
+namespace eval unmettest {
+    # The session example of the ebb-scan specification (paragraph "ebb-scan is a Tcl package"),
+    # its command lines as written there (comments dropped).
+    variable session {
+        {ebb::cell sdff -drive 1 -w {mn_clk 0.36 mp_fb 0.42}}
+        {ebb::extract sdff_1 -rc}
+        {ebb::sim sdff_1 -corners {tt ss}}
+        {ebb::tune sdff_1 -weights {delay 1 energy 0.5 area 0.3} -grid 3}
+        {ebb::meta dff_1 -decades 10}
+        {ebb::mtbf -tau 45.45e-12 -T0 428e-12 -tsu 51e-12 -fclk 1e9 -fdata 1e8}
+        {ebb::views sdff_1}
+        {make block}
+    }
+}
+
+# unmettest::readme_rows -- rows {command state name} of the README's session table
+proc unmettest::readme_rows {} {
+    set fh [open [file join $::ebbtest::root README.md]]; set text [read $fh]; close $fh
+    set rows {}
+    foreach line [split $text \n] {
+        if {[regexp {^\| `([^`]+)` \| exists: `([^`]+)`} $line - cmd name]} {
+            lappend rows [list $cmd exists $name]
+        } elseif {[regexp {^\| `([^`]+)` \| not built} $line - cmd]} {
+            lappend rows [list $cmd "not built" ""]
+        }
+    }
+    return $rows
+}
+
+# unmettest::items -- every item of unmet/*.txt (parsed here, not by the printer)
+proc unmettest::items {} {
+    set items {}
+    foreach f [glob -directory [file join $::ebbtest::root unmet] *.txt] {
+        set fh [open $f]; set text [read $fh]; close $fh
+        foreach line [split $text \n] {
+            if {[regexp {^\s*#} $line]} continue
+            if {[regexp {^\s*([^|]*?)\s*\|} $line - item]} {lappend items $item}
+        }
+    }
+    return $items
+}
+
+# unmettest::defined -- is NAME (ebb::x or "make x") defined in lib/ebb/*.tcl or Makefile, mk/*.mk?
+proc unmettest::defined {name} {
+    set root $::ebbtest::root
+    if {[regexp {^make (\S+)$} $name - target]} {
+        set files [concat [list [file join $root Makefile]] [glob -nocomplain -directory [file join $root mk] *.mk]]
+        set re "(?n)^[string map {. \\. - \\-} $target]\\s*:"
+    } else {
+        set files [glob -nocomplain -directory [file join $root lib ebb] *.tcl]
+        set re "(?n)^\\s*proc\\s+(::)?[string map {: \\:} $name]\\s"
+    }
+    foreach f $files {
+        set fh [open $f]; set text [read $fh]; close $fh
+        if {[regexp $re $text]} {return 1}
+    }
+    return 0
+}
+
+test unmet-readme-4.1 {every command of the specification's session example has a row in the README table} -body {
+    set cmds [lmap r [unmettest::readme_rows] {lindex $r 0}]
+    lmap c $unmettest::session {expr {$c in $cmds ? "" : $c}}
+} -result {{} {} {} {} {} {} {} {}}
+
+test unmet-readme-4.2 {each row marked exists names a command defined in lib/ebb or a make target} -body {
+    set bad {}
+    foreach r [unmettest::readme_rows] {
+        lassign $r cmd state name
+        if {$state eq "exists" && ![unmettest::defined $name]} {lappend bad $name}
+    }
+    list [llength [lsearch -all -index 1 [unmettest::readme_rows] exists]] $bad
+} -match glob -result {[1-9]* {}}
+
+test unmet-readme-4.3 {each row marked not built is on the unmet list (its command line or its command)} -body {
+    set items [unmettest::items]
+    set bad {}
+    foreach r [unmettest::readme_rows] {
+        lassign $r cmd state
+        if {$state ne "not built"} continue
+        if {$cmd ni $items && [lindex $cmd 0] ni $items} {lappend bad $cmd}
+    }
+    list [llength [lsearch -all -index 1 [unmettest::readme_rows] "not built"]] $bad
+} -match glob -result {[1-9]* {}}
+
+test unmet-readme-4.4 {the check of a defined command finds a missing one missing} -body {
+    list [unmettest::defined ebb::no_such_command] [unmettest::defined {make no-such-target}] \
+        [unmettest::defined {make unmet}]
+} -result {0 0 1}
+
 file delete -force [ebbtest::tmpdir]
 cleanupTests

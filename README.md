@@ -1,0 +1,115 @@
+# ebb-scan
+
+ebb-scan is a Tcl package, run inside Magic 8.3, that draws, extracts, characterises and routes
+double-height (5.44 um) flip-flops for 2.72 um sky130_fd_sc_hd rows of the sky130A kit. The
+specification (its paragraph "ebb-scan is a Tcl package") aims at scan and enable flip-flops for
+shuttle teams who need a working scan chain quickly. At this stage one cell is built: `dff_1`, a
+positive-edge D flip-flop (pins CLK, D, Q, VPWR, VGND, VPB, VNB), from magic::gencell devices to a
+routed block, with each sign-off step a CI gate. What the specification asks for and is not built
+yet is on the unmet list (below).
+
+## On a fresh machine
+
+The machine is Debian 13 with the EDA tools on PATH (magic, netgen, klayout, ngspice, iverilog,
+yosys, openroad, sta), the sky130A kit under `$PDK_ROOT` and OpenROAD-flow-scripts under
+`$FLOW_HOME` (default `/opt/orfs/flow`). Run as root from the repository's top folder:
+
+```
+make setup all    # set up (apt-get packages, check the tools), build and sign off dff_1, route the block
+make test         # the same build, then every test; the last line is "N passed, N failed"
+```
+
+`make setup` runs `bash .ci/run setup`: `apt-get update`, `apt-get install -y` of the Debian packages
+the project's own scripts use (tcl, tcllib, patch, make, git, coreutils), then a check that every
+tool above is on PATH (a missing one is named and fails) and that `$PDK_ROOT` holds sky130A. The EDA
+tools themselves come with the machine, not from apt. `CELLS` (default `dff_1`) is the cell set;
+every generated file goes under `build/`.
+
+CI runs `bash .ci/run` in a fresh clone (with an empty HOME and no standard input). Its stages, each
+printed with its elapsed seconds: `install`, `tools`, `pdk-record` (a fingerprint of every file
+under `$PDK_ROOT`), `unmet` (prints the unmet list), `test` (`make test`), `pdk-check` (fails if
+anything under `$PDK_ROOT` was added, removed or changed). It exits non-zero if any stage fails,
+and stops the tests when the 60 minutes that the specification's paragraph "CI must run this
+check" allows run out (a time-out is a failure). `bash .ci/run STAGE...` runs chosen stages.
+
+## A session
+
+The specification's session example, with what exists at this commit:
+
+```
+magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc scripts/ebb.tcl
+```
+
+| command | at this commit |
+|---|---|
+| `ebb::cell dff -drive 1 -w {mn_clk 0.36 mp_fb 0.42}` | exists: `ebb::cell` (family dff, drive 1) |
+| `ebb::extract dff_1 -rc` | exists: `ebb::extract` |
+| `ebb::sim dff_1 -corners {tt ss}` | not built: on the unmet list |
+| `ebb::views dff_1` | exists: `ebb::views` |
+| `make block` | exists: `make block` |
+| `ebb::cell sdff -drive 1 -w {mn_clk 0.36 mp_fb 0.42}` | not built: on the unmet list |
+| `ebb::extract sdff_1 -rc` | not built: on the unmet list |
+| `ebb::sim sdff_1 -corners {tt ss}` | not built: on the unmet list |
+| `ebb::tune sdff_1 -weights {delay 1 energy 0.5 area 0.3} -grid 3` | not built: on the unmet list |
+| `ebb::meta dff_1 -decades 10` | not built: on the unmet list |
+| `ebb::mtbf -tau 45.45e-12 -T0 428e-12 -tsu 51e-12 -fclk 1e9 -fdata 1e8` | not built: on the unmet list |
+| `ebb::views sdff_1` | not built: on the unmet list |
+
+"Exists" means the command is defined in `lib/ebb/` (or the make target in `mk/`); whether it
+passes its gates is what `make test` and CI say. `tests/unmet.test` checks this table against
+`lib/ebb/`, `mk/` and the unmet list. A bad argument (unknown cell or device name, nfet W under
+0.36 um, pfet W under 0.42 um, L other than 0.15 um, PDK_ROOT unset) is an error that names it.
+Magic exits 0 after a Tcl error in batch mode: run it with `</dev/null`, and the project's scripts
+catch every error and `exit 1`.
+
+## Repository layout
+
+Conventions in detail: `docs/layout-of-the-project.md`.
+
+| path | what |
+|---|---|
+| `scripts/ebb.tcl` | Magic entry: loads the package |
+| `lib/ebb/` | the Tcl package `ebb` (one namespace, `pkgIndex.tcl`) |
+| `cells/` | family recipes and hand-written schematics (`cells/dff_1.spice`, the LVS reference) |
+| `flow/` | one script per step: 1_cell, 2_drc, 3_lvs, 4_rc, 5_func, 6_char, 7_views, 8_viewcheck, 9_xor |
+| `checks/` | gate verdict programs: one line per item, then `PASS` or `FAIL: reason`; exit 0 only on pass |
+| `block/` | the routed-block flow (`make block`) |
+| `views/` | committed LEF, Liberty, Verilog, CDL (regenerated ones go to `build/` and are compared) |
+| `mk/<part>.mk` | each part's make targets, included by the top `Makefile` |
+| `tests/` | tcltest files `<area>.test`; `tests/all.tcl` runs them all; `tests/cases/` inputs we write, `tests/fixtures/` files taken from elsewhere, `tests/faults/*.patch` planted faults applied to a copy of the tree |
+| `unmet/*.txt` | the unmet list |
+| `reports/` | short reports, each naming the command and commit that made it |
+| `.ci/run` | the CI script |
+| `build/` | every generated file (git-ignored): `build/<cell>/<step>/` |
+
+Nothing is ever written under `$PDK_ROOT`: Magic's `extract path` is set before `extract all`, and
+CI's `pdk-check` stage fails on any change there.
+
+## Corners
+
+| corner | models | temperature | supply | Liberty file |
+|---|---|---|---|---|
+| tt | `tt` of `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` | 25 C | 1.80 V | `dff_1__tt_025C_1v80.lib` (library `ebb_scan__tt_025C_1v80`) |
+| ss | `ss` of the same file | 100 C | 1.60 V | `dff_1__ss_100C_1v60.lib` (library `ebb_scan__ss_100C_1v60`) |
+
+The ff, -40 C and 125 C corners and `make corners` are not built (on the unmet list).
+
+## Device model names in the schematic
+
+The hand-written schematic uses the model names that the kit's extraction rules give, not the
+names of the devices that magic::gencell was asked for. Cells are drawn with gencell's standard-cell
+device types (`gate_type scnfet` and `scpfethvt`), and Magic's sky130A extraction names an scnfet
+narrower than 0.42 um `sky130_fd_pr__special_nfet_01v8` (the name the kit's own CDL gives its
+0.36 um devices), an scnfet of 0.42 um or wider `sky130_fd_pr__nfet_01v8`, and an scpfethvt
+`sky130_fd_pr__pfet_01v8_hvt`. So in `cells/dff_1.spice` an nfet narrower than 0.42 um is written
+`sky130_fd_pr__special_nfet_01v8`, and LVS compares like with like. W and L are plain numbers in um.
+
+## The unmet list
+
+`unmet/*.txt` hold one line per item, `<item> | <reason>`: each figure not met, each failing test
+that stays in, and each cell, view, corner, command and planted fault of the specification not yet
+built (`unmet/spec.txt` lists the last, read off the specification paragraph by paragraph). Each
+part adds its own `unmet/<area>.txt`. `checks/unmet.tcl` (`make unmet`) prints them as one list,
+and every CI run prints it; the items do not fail CI, but a malformed line (no reason) does.
+`tests/all.tcl` prints a failing test whose name is an item as a listed miss and does not count it
+as failed; nothing else is skipped.
