@@ -57,8 +57,9 @@ magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicr
 
 "Exists" means the command is defined in `lib/ebb/` (or the make target in `mk/`); whether it
 passes its gates is what `make test` and CI say. `tests/unmet.test` checks this table against
-`lib/ebb/`, `mk/` and the unmet list. A bad argument (unknown cell or device name, nfet W under
-0.36 um, pfet W under 0.42 um, L other than 0.15 um, PDK_ROOT unset) is an error that names it.
+`lib/ebb/`, `mk/` and the unmet list. `ebb::cell` stops with an error that names a bad argument
+(an unknown family or device group, an nfet W under 0.36 um, a pfet W under 0.42 um, an L other
+than 0.15 um, a drive not built), and `make` stops when `PDK_ROOT` is unset.
 Magic exits 0 after a Tcl error in batch mode: run it with `</dev/null`, and the project's scripts
 catch every error and `exit 1`.
 
