@@ -159,21 +159,31 @@ proc ebb::cell_::_draw {family p} {
         foreach y $ys {lappend v 0 [ebb::t::iu [lindex $y 0]] $iw [ebb::t::iu [lindex $y 1]]}
         property MASKHINTS_$lay [join $v " "]
     }
+    # areaid.standardc (81/4) over the whole cell: Magic makes it only from standard-cell
+    # device types in the same cell, and the devices here are in subcells
+    property MASKHINTS_STDCELL "0 0 $iw [ebb::t::iu $H]"
     property ebb_family $family
     property ebb_drive [dict get $p drive]
     property ebb_sizes $sizes
     property ebb_command "ebb::cell $family -drive [dict get $p drive] -w {$sizes} -l [dict get $p l]"
 
-    # write: the cell and its device cells
+    # write: the cell and its device cells.  Magic's `save PATH` would rename the cell to
+    # PATH, so each cell is saved by name from inside the run folder.
     select clear
     box values 0 0 0 0
-    save [file join $dir $cell.mag]
-    foreach ch [lmap d [dict keys $devw] {string cat ${cell}_ $d}] {
-        load $ch
-        save [file join $dir $ch.mag]
+    set here [pwd]
+    cd $dir
+    try {
+        foreach ch [lmap d [dict keys $devw] {string cat ${cell}_ $d}] {
+            uplevel #0 [list load $ch]
+            uplevel #0 [list save $ch]
+        }
+        uplevel #0 [list load $cell]
+        uplevel #0 [list save $cell]
+        uplevel #0 [list gds write $cell.gds]
+    } finally {
+        cd $here
     }
-    load $cell
-    gds write [file join $dir $cell.gds]
     return $cell
 }
 
