@@ -180,6 +180,10 @@ proc ebb::extract_::rename {in from to out} {
         lappend lines $l
     }
     if {$seen != 1} {error "ebb::extract: netlist $in has $seen .subckt $from lines (1 expected)"}
+    # a .mag that Magic cannot parse loads as an empty cell and extracts to nothing
+    if {![regexp -line {^[Xx]} $text]} {
+        error "ebb::extract: Magic extracted no device from $to (an unreadable .mag loads as an empty cell: see Magic's messages)"
+    }
     file mkdir [file dirname $out]
     set fh [open $out w]; puts -nonewline $fh [join $lines \n]; close $fh
 }
