@@ -1,0 +1,399 @@
+# bench.tcl -- the independent bench of ebb-scan's view checks (sign-off gate 5).
+#
+# It measures a flip-flop's figures with plain SPICE decks that use .meas, written and run here by
+# tclsh, and shares no code with the characteriser (lib/ebb/sim.tcl, lib/ebb/liberty.tcl): it does not
+# source, call or read anything of theirs. It knows the cell only through its netlist's .subckt line
+# (ports CLK D VGND VNB VPB VPWR Q, connected by name) and a configuration dict:
+#
+#   netlist   SPICE file holding .subckt CELL (the RC netlist, or the schematic)
+#   cell      subcircuit name
+#   corner    model section of the combined library (tt, ss)
+#   temp      temperature, C
+#   vdd       supply, V
+#   in_pct    input threshold, % of vdd (delays are timed from the input at in_pct ...)
+#   out_pct   output threshold, % of vdd (... to the output at out_pct)
+#   lo_pct hi_pct  slew thresholds, % of vdd
+#   derate    slew derate: a slew value s means (hi-lo) crossing time s*derate (Liberty's
+#             slew_derate_from_library)
+#   work      folder for decks and logs
+#
+# Stimulus: every input is a linear ramp from 0 to vdd (or back) whose lo..hi crossing time is
+# slew*derate. Each measurement puts several copies of the cell in one deck, each with its own supply
+# source, so that one ngspice process (one thread) gives many figures. All results are in SI units.
+#
+# Procedures (each returns a dict, raises an error if a measure fails or the deck does not run):
+#   bench::clk2q     cfg points              points: list of {clk_slew load}; per point a dict with
+#                                            cell_rise cell_fall rise_transition fall_transition
+#   bench::constraint cfg kind dedge dslew cslew load pushout
+#                                            kind setup|hold, dedge rise|fall (the D edge judged);
+#                                            smallest D-to-CLK (setup) or CLK-to-D (hold) time whose
+#                                            CLK-to-Q delay is at most (1+pushout) times the delay with D
+#                                            far from the edge
+#   bench::pincap    cfg pin slew            rise and fall input capacitance of pin (charge / vdd)
+#   bench::clock_energy cfg slew load        energy from VPWR per CLK rise and per CLK fall with D = Q
+#                                            held, leakage subtracted
+#   bench::leakage   cfg states              states: list of {clk d q}; power from VPWR per state
+
+namespace eval bench {
+    variable ports {CLK D VGND VNB VPB VPWR Q}
+    variable nrun 0
+}
+
+# bench::fmt -- a number for a SPICE deck.
+proc bench::fmt {x} {return [format %.6g $x]}
+
+# bench::subckt_ports -- the port list of .subckt cell in a netlist file.
+proc bench::subckt_ports {netlist cell} {
+    if {![file readable $netlist]} {error "bench: netlist $netlist is missing"}
+    set fh [open $netlist]; set text [read $fh]; close $fh
+    regsub -all {\n\+} $text { } text
+    foreach line [split $text \n] {
+        set w [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $w 0]] eq ".subckt" && [lindex $w 1] eq $cell} {
+            set ps {}
+            foreach p [lrange $w 2 end] {
+                if {[string first = $p] >= 0} break
+                lappend ps $p
+            }
+            return $ps
+        }
+    }
+    error "bench: $netlist has no .subckt $cell"
+}
+
+# bench::inst -- an instance line: map is a dict port -> node.
+proc bench::inst {cfg name map} {
+    set ps [subckt_ports [dict get $cfg netlist] [dict get $cfg cell]]
+    variable ports
+    foreach p $ports {if {$p ni $ps} {error "bench: .subckt [dict get $cfg cell] has no port $p"}}
+    set nodes {}
+    foreach p $ps {
+        if {![dict exists $map $p]} {error "bench: port $p of [dict get $cfg cell] is not known to the bench"}
+        lappend nodes [dict get $map $p]
+    }
+    return "X$name [join $nodes { }] [dict get $cfg cell]"
+}
+
+# bench::ramp -- full 0..vdd ramp time for a slew value.
+proc bench::ramp {cfg slew} {
+    set f [expr {([dict get $cfg hi_pct] - [dict get $cfg lo_pct]) / 100.0}]
+    return [expr {$slew * [dict get $cfg derate] / $f}]
+}
+
+# bench::pwl -- a PWL source text for a digital waveform.
+#   edges: list of {time_of_mid_crossing new_level(0|1)}, start level v0; rampt: full ramp time.
+#   The mid crossing is at in_pct of the ramp.
+proc bench::pwl {cfg v0 edges rampt} {
+    set vdd [dict get $cfg vdd]
+    set fin [expr {[dict get $cfg in_pct] / 100.0}]
+    set pts [list 0 [fmt [expr {$v0 * $vdd}]]]
+    set lvl $v0
+    foreach e $edges {
+        lassign $e t v
+        if {$v == $lvl} continue
+        # Rising: crosses fin*vdd at start + fin*rampt. Falling: crosses at start + (1-fin)*rampt.
+        set start [expr {$v ? $t - $fin * $rampt : $t - (1 - $fin) * $rampt}]
+        lappend pts [fmt $start] [fmt [expr {$lvl * $vdd}]] [fmt [expr {$start + $rampt}]] [fmt [expr {$v * $vdd}]]
+        set lvl $v
+    }
+    return "PWL([join $pts { }])"
+}
+
+# bench::header -- the first lines of a deck.
+proc bench::header {cfg title} {
+    if {![info exists ::env(PDK_ROOT)]} {error "bench: PDK_ROOT is not set"}
+    set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file readable $lib]} {error "bench: model library $lib is missing"}
+    return [join [list \
+        "* ebb-scan independent bench: $title" \
+        ".lib $lib [dict get $cfg corner]" \
+        ".include [file normalize [dict get $cfg netlist]]" \
+        ".temp [dict get $cfg temp]" \
+        ".options reltol=1e-4 method=gear" \
+        ""] \n]
+}
+
+# bench::run -- run one deck, return dict measure -> value. Every name in want must be measured.
+proc bench::run {cfg tag deck want} {
+    variable nrun
+    set dir [dict get $cfg work]
+    file mkdir $dir
+    set f [file join $dir [format %s_%02d.sp $tag [incr nrun]]]
+    set fh [open $f w]; puts $fh $deck; puts $fh ".end"; close $fh
+    set ::env(OMP_NUM_THREADS) 1
+    set rc [catch {exec ngspice -b $f 2>@1} out]
+    set log [file rootname $f].log
+    set fh [open $log w]; puts $fh $out; close $fh
+    set res [dict create]
+    foreach line [split $out \n] {
+        if {[regexp {^(\w+)\s+=\s+(\S+)} $line - n v] && [string is double -strict $v]} {
+            dict set res [string tolower $n] $v
+        }
+    }
+    set missing {}
+    foreach w $want {if {![dict exists $res [string tolower $w]]} {lappend missing $w}}
+    if {[llength $missing]} {
+        error "bench: deck $f: measures failed or missing: [lrange $missing 0 5] (log $log)"
+    }
+    return $res
+}
+
+# bench::clk2q -- CLK-to-Q delays and Q transitions at each {clk_slew load} point.
+proc bench::clk2q {cfg points} {
+    set vdd [dict get $cfg vdd]
+    set vin [expr {[dict get $cfg in_pct] / 100.0 * $vdd}]
+    set vout [expr {[dict get $cfg out_pct] / 100.0 * $vdd}]
+    set vlo [expr {[dict get $cfg lo_pct] / 100.0 * $vdd}]
+    set vhi [expr {[dict get $cfg hi_pct] / 100.0 * $vdd}]
+    set maxr 0
+    foreach p $points {set maxr [expr {max($maxr, [ramp $cfg [lindex $p 0]])}]}
+    # Clock period: long enough for the slowest ramp and output.
+    set per [expr {max(4e-9, 6 * $maxr)}]
+    set t1 [expr {$per / 2}]
+    set t2 [expr {$t1 + $per}]
+    set t3 [expr {$t2 + $per}]
+    set tend [expr {$t3 + $per / 2}]
+    set dr [ramp $cfg 0.02e-9]
+    # D moves in the middle of the low phase, away from every CLK edge.
+    set d [list [list [expr {$t2 - $per / 4}] 1] [list [expr {$t3 - $per / 4}] 0]]
+    set deck [header $cfg "CLK-to-Q"]
+    append deck "VD d 0 [pwl $cfg 0 $d $dr]\n"
+    set want {}
+    set i 0
+    foreach p $points {
+        lassign $p s c
+        set r [ramp $cfg $s]
+        set clk [list [list $t1 1] [list [expr {$t1 + $per / 2}] 0] [list $t2 1] [list [expr {$t2 + $per / 2}] 0] [list $t3 1] [list [expr {$t3 + $per / 2}] 0]]
+        append deck "VCLK$i clk$i 0 [pwl $cfg 0 $clk $r]\n"
+        append deck "VP$i vdd$i 0 [fmt $vdd]\n"
+        append deck "[inst $cfg $i [dict create CLK clk$i D d VGND 0 VNB 0 VPB vdd$i VPWR vdd$i Q q$i]]\n"
+        append deck "CL$i q$i 0 [fmt $c]\n"
+        set ta [fmt [expr {$t2 - $per / 8}]]
+        set tb [fmt [expr {$t3 - $per / 8}]]
+        append deck ".meas tran cr$i TRIG v(clk$i) VAL=[fmt $vin] TD=$ta RISE=1 TARG v(q$i) VAL=[fmt $vout] TD=$ta RISE=1\n"
+        append deck ".meas tran cf$i TRIG v(clk$i) VAL=[fmt $vin] TD=$tb RISE=1 TARG v(q$i) VAL=[fmt $vout] TD=$tb FALL=1\n"
+        append deck ".meas tran tr$i TRIG v(q$i) VAL=[fmt $vlo] TD=$ta RISE=1 TARG v(q$i) VAL=[fmt $vhi] TD=$ta RISE=1\n"
+        append deck ".meas tran tf$i TRIG v(q$i) VAL=[fmt $vhi] TD=$tb FALL=1 TARG v(q$i) VAL=[fmt $vlo] TD=$tb FALL=1\n"
+        lappend want cr$i cf$i tr$i tf$i
+        incr i
+    }
+    append deck ".tran 5p [fmt $tend]\n"
+    set res [run $cfg clk2q $deck $want]
+    set out {}
+    set der [dict get $cfg derate]
+    for {set i 0} {$i < [llength $points]} {incr i} {
+        lappend out [dict create cell_rise [dict get $res cr$i] cell_fall [dict get $res cf$i] \
+            rise_transition [expr {[dict get $res tr$i] / $der}] fall_transition [expr {[dict get $res tf$i] / $der}]]
+    }
+    return $out
+}
+
+# bench::constraint -- setup or hold time by a parallel search. Each round puts n copies at evenly
+# spread D times (tau: D before CLK for setup, D after CLK for hold) in one deck and keeps the interval
+# where the verdict (CLK-to-Q delay at most (1+pushout) times the reference delay) turns from fail to
+# pass; the verdicts must read fail...fail pass...pass, else the search stops with an error. After the
+# last round the time is found by linear interpolation of the delay between the last failing copy and
+# the first passing one (or is the first passing time when the failing copy's Q did not move).
+# The reference delay is that of a copy whose D moves a quarter period before the edge.
+# Returns dict time refdelay resolution (s).
+proc bench::constraint {cfg kind dedge dslew cslew load pushout {lo -0.4e-9} {hi 0.6e-9} {n 12} {rounds 3}} {
+    if {$kind ni {setup hold}} {error "bench: kind must be setup or hold"}
+    if {$dedge ni {rise fall}} {error "bench: D edge must be rise or fall"}
+    set vdd [dict get $cfg vdd]
+    set vin [expr {[dict get $cfg in_pct] / 100.0 * $vdd}]
+    set vout [expr {[dict get $cfg out_pct] / 100.0 * $vdd}]
+    set rc [ramp $cfg $cslew]
+    set rd [ramp $cfg $dslew]
+    set per [expr {max(4e-9, 3 * ($hi - $lo) + 6 * max($rc, $rd))}]
+    set t1 [expr {$per / 2}]
+    set t2 [expr {$t1 + $per}]
+    set tend [expr {$t2 + $per / 2}]
+    set clk [list [list $t1 1] [list [expr {$t1 + $per / 2}] 0] [list $t2 1]]
+    # target: the value captured at t2 (setup: the new D; hold: the D held before it changes).
+    if {$kind eq "setup"} {
+        set target [expr {$dedge eq "rise" ? 1 : 0}]
+    } else {
+        set target [expr {$dedge eq "rise" ? 0 : 1}]
+    }
+    set qedge [expr {$target ? "RISE" : "FALL"}]
+    set refdelay ""
+    for {set round 0} {$round < $rounds} {incr round} {
+        set deck [header $cfg "$kind D $dedge, round [expr {$round + 1}]"]
+        append deck "VCLK clk 0 [pwl $cfg 0 $clk $rc]\n"
+        set taus {}
+        for {set i 0} {$i < $n} {incr i} {lappend taus [expr {$lo + ($hi - $lo) * $i / ($n - 1)}]}
+        lappend taus ref
+        set i 0
+        foreach tau $taus {
+            # t1 captures !target, so Q moves at t2 when target is captured.
+            if {$tau eq "ref"} {
+                set d [list [list [expr {$t2 - $per / 4}] $target]]
+                if {$kind eq "hold"} {set d [list [list [expr {$t1 + $per / 4}] $target]]}
+            } elseif {$kind eq "setup"} {
+                set d [list [list [expr {$t2 - $tau}] $target]]
+            } else {
+                set d [list [list [expr {$t1 + $per / 4}] $target] [list [expr {$t2 + $tau}] [expr {!$target}]]]
+            }
+            append deck "VD$i d$i 0 [pwl $cfg [expr {!$target}] $d $rd]\n"
+            append deck "VP$i vdd$i 0 [fmt $vdd]\n"
+            append deck "[inst $cfg $i [dict create CLK clk D d$i VGND 0 VNB 0 VPB vdd$i VPWR vdd$i Q q$i]]\n"
+            append deck "CL$i q$i 0 [fmt $load]\n"
+            set ta [fmt [expr {$t2 - $per / 4}]]
+            append deck ".meas tran dq$i TRIG v(clk) VAL=[fmt $vin] TD=$ta RISE=1 TARG v(q$i) VAL=[fmt $vout] TD=$ta $qedge=1\n"
+            incr i
+        }
+        append deck ".tran 5p [fmt $tend]\n"
+        set res [run $cfg $kind $deck {}]
+        if {![dict exists $res dq$n] || [dict get $res dq$n] <= 0} {
+            error "bench: $kind D $dedge: the reference copy gave no delay"
+        }
+        set ref [dict get $res dq$n]
+        if {$refdelay eq ""} {set refdelay $ref}
+        set lim [expr {(1 + $pushout) * $ref}]
+        set verdicts {}
+        for {set i 0} {$i < $n} {incr i} {
+            lappend verdicts [expr {[dict exists $res dq$i] && [dict get $res dq$i] <= $lim}]
+        }
+        set first [lsearch $verdicts 1]
+        if {$first < 0} {error "bench: $kind D $dedge: no time in \[$lo, $hi\] s passes ($verdicts)"}
+        if {$first == 0} {error "bench: $kind D $dedge: every time in \[$lo, $hi\] s passes"}
+        if {[lsearch [lrange $verdicts $first end] 0] >= 0} {
+            error "bench: $kind D $dedge: verdicts not monotonic over the D time: $verdicts"
+        }
+        set tf [lindex $taus [expr {$first - 1}]]
+        set tp [lindex $taus $first]
+        set step [expr {$tp - $tf}]
+        if {$round < $rounds - 1} {
+            # Next round: the interval, widened by a fifth of a step on each side (the delays of a
+            # copy move a little with the deck's time grid).
+            set lo [expr {$tf - $step / 5}]
+            set hi [expr {$tp + $step / 5}]
+            continue
+        }
+        set dp [dict get $res dq$first]
+        if {[dict exists $res dq[expr {$first - 1}]]} {
+            set df [dict get $res dq[expr {$first - 1}]]
+            # delay falls from df (> lim) at tf to dp (<= lim) at tp.
+            set time [expr {$tf + ($tp - $tf) * ($df - $lim) / ($df - $dp)}]
+        } else {
+            set time $tp
+        }
+        return [dict create time $time refdelay $refdelay resolution $step]
+    }
+}
+
+# bench::pincap -- input capacitance of a pin: charge from its source over a rising and a falling
+# ramp divided by vdd. CLK is measured with D low; D with CLK low (the master latch open).
+proc bench::pincap {cfg pin slew} {
+    set vdd [dict get $cfg vdd]
+    set r [ramp $cfg $slew]
+    set per [expr {max(4e-9, 6 * $r)}]
+    set t1 [expr {$per / 2}]
+    set t2 [expr {$t1 + $per / 2}]
+    set tend [expr {$t2 + $per / 2}]
+    set deck [header $cfg "pin capacitance $pin"]
+    set w [list [list $t1 1] [list $t2 0]]
+    append deck "VP vdd 0 [fmt $vdd]\n"
+    if {$pin eq "CLK"} {
+        append deck "VIN clk 0 [pwl $cfg 0 $w $r]\nVD d 0 0\n"
+    } elseif {$pin eq "D"} {
+        append deck "VIN d 0 [pwl $cfg 0 $w $r]\nVCLK clk 0 0\n"
+    } else {
+        error "bench: pincap of pin $pin is not known"
+    }
+    append deck "[inst $cfg 0 [dict create CLK clk D d VGND 0 VNB 0 VPB vdd VPWR vdd Q q]]\n"
+    append deck "CL q 0 1f\n"
+    set a [fmt [expr {$t1 - $per / 4}]]; set b [fmt [expr {$t1 + $per / 4}]]
+    set c [fmt [expr {$t2 + $per / 4}]]
+    append deck ".meas tran qr INTEG i(VIN) FROM=$a TO=$b\n"
+    append deck ".meas tran qf INTEG i(VIN) FROM=$b TO=$c\n"
+    append deck ".tran 5p [fmt $tend]\n"
+    set res [run $cfg pincap $deck {qr qf}]
+    # A source's current is positive into its + terminal: charging the pin gives a negative integral.
+    return [dict create rise [expr {-[dict get $res qr] / $vdd}] fall [expr {[dict get $res qf] / $vdd}]]
+}
+
+# bench::clock_energy -- energy from VPWR per CLK rise and per CLK fall, D = Q held (no output change),
+# with the leakage power times the window subtracted. Both D = Q = 0 and D = Q = 1 are simulated; the
+# result holds each and their mean.
+proc bench::clock_energy {cfg slew load} {
+    set vdd [dict get $cfg vdd]
+    set r [ramp $cfg $slew]
+    set per [expr {max(4e-9, 6 * $r)}]
+    # Edges: t1 rise (sets Q = D), t1+per/2 fall, t2 rise, t2+per/2 fall: windows around the last two.
+    set t1 [expr {$per / 2}]
+    set t2 [expr {$t1 + $per}]
+    set tend [expr {$t2 + $per}]
+    set clk [list [list $t1 1] [list [expr {$t1 + $per / 2}] 0] [list $t2 1] [list [expr {$t2 + $per / 2}] 0]]
+    set deck [header $cfg "clock energy"]
+    append deck "VCLK clk 0 [pwl $cfg 0 $clk $r]\n"
+    set want {}
+    foreach i {0 1} {
+        append deck "VD$i d$i 0 [fmt [expr {$i * $vdd}]]\n"
+        append deck "VP$i vdd$i 0 [fmt $vdd]\n"
+        append deck "[inst $cfg $i [dict create CLK clk D d$i VGND 0 VNB 0 VPB vdd$i VPWR vdd$i Q q$i]]\n"
+        append deck "CL$i q$i 0 [fmt $load]\n"
+        set a [fmt [expr {$t2 - $per / 4}]]; set b [fmt [expr {$t2 + $per / 4}]]
+        set c [fmt [expr {$t2 + 3 * $per / 4}]]
+        append deck ".meas tran er$i INTEG i(VP$i) FROM=$a TO=$b\n"
+        append deck ".meas tran ef$i INTEG i(VP$i) FROM=$b TO=$c\n"
+        # Leakage reference: the quiet end of the high phase and of the low phase.
+        set lh [fmt [expr {$t2 + $per / 2 - $per / 8}]]; set lh0 [fmt [expr {$t2 + $per / 2 - $per / 16}]]
+        set ll [fmt [expr {$tend - $per / 8}]]; set ll0 [fmt [expr {$tend - $per / 16}]]
+        append deck ".meas tran ih$i AVG i(VP$i) FROM=$lh TO=$lh0\n"
+        append deck ".meas tran il$i AVG i(VP$i) FROM=$ll TO=$ll0\n"
+        lappend want er$i ef$i ih$i il$i
+    }
+    append deck ".tran 5p [fmt $tend]\n"
+    set res [run $cfg energy $deck $want]
+    set out [dict create]
+    set w [expr {$per / 2}]
+    foreach i {0 1} {
+        # Source current is negative when it delivers power.
+        set ileak [expr {-([dict get $res ih$i] + [dict get $res il$i]) / 2}]
+        set er [expr {-[dict get $res er$i] * $vdd - $ileak * $vdd * $w}]
+        set ef [expr {-[dict get $res ef$i] * $vdd - $ileak * $vdd * $w}]
+        dict set out rise$i $er
+        dict set out fall$i $ef
+    }
+    dict set out rise [expr {([dict get $out rise0] + [dict get $out rise1]) / 2}]
+    dict set out fall [expr {([dict get $out fall0] + [dict get $out fall1]) / 2}]
+    return $out
+}
+
+# bench::leakage -- static power from VPWR (VPB tied to it) in each state {clk d q}. A transient sets
+# the state: D = q, a CLK rise at 0.5 ns (and for clk = 0 a CLK fall at 1 ns), then D moves to d at
+# 1.5 ns; the current is averaged from 6 to 10 ns, and Q is checked there.
+proc bench::leakage {cfg states} {
+    set vdd [dict get $cfg vdd]
+    set deck [header $cfg "leakage"]
+    set r [ramp $cfg 0.05e-9]
+    set want {}
+    set i 0
+    foreach s $states {
+        lassign $s c d q
+        set ce [list {0.5e-9 1}]
+        if {!$c} {lappend ce {1e-9 0}}
+        append deck "VC$i c$i 0 [pwl $cfg 0 $ce $r]\n"
+        append deck "VD$i d$i 0 [pwl $cfg $q [list [list 1.5e-9 $d]] $r]\n"
+        append deck "VP$i vdd$i 0 [fmt $vdd]\n"
+        append deck "[inst $cfg $i [dict create CLK c$i D d$i VGND 0 VNB 0 VPB vdd$i VPWR vdd$i Q q$i]]\n"
+        append deck ".meas tran i$i AVG i(VP$i) FROM=6n TO=10n\n"
+        append deck ".meas tran q$i AVG v(q$i) FROM=6n TO=10n\n"
+        lappend want i$i q$i
+        incr i
+    }
+    append deck ".options abstol=1e-15\n"
+    append deck ".tran 10p 10n\n"
+    set res [run $cfg leakage $deck $want]
+    set out [dict create]
+    set i 0
+    foreach s $states {
+        set q [lindex $s 2]
+        set vq [dict get $res q$i]
+        if {abs($vq - $q * $vdd) > 0.1 * $vdd} {error "bench: leakage state $s: Q settled at $vq V"}
+        dict set out $s [expr {-[dict get $res i$i] * $vdd}]
+        incr i
+    }
+    return $out
+}
