@@ -160,7 +160,7 @@ proc ebb::extract_::run {cell mag dir mode out} {
     load $cell
     cellname delete $flat
     if {![file isfile $tmp] || [file size $tmp] == 0} {
-        error "ebb::extract: Magic wrote no netlist for $cell ($mode)"
+        error "ebb::extract: Magic extracted nothing from $mag ($mode run; an unreadable .mag loads as an empty cell: see Magic's messages)"
     }
     ebb::extract_::rename $tmp $flat $cell $out
 }
@@ -179,11 +179,11 @@ proc ebb::extract_::rename {in from to out} {
         }
         lappend lines $l
     }
-    if {$seen != 1} {error "ebb::extract: netlist $in has $seen .subckt $from lines (1 expected)"}
     # a .mag that Magic cannot parse loads as an empty cell and extracts to nothing
     if {![regexp -line {^[Xx]} $text]} {
         error "ebb::extract: Magic extracted no device from $to (an unreadable .mag loads as an empty cell: see Magic's messages)"
     }
+    if {$seen != 1} {error "ebb::extract: netlist $in has $seen .subckt $from lines (1 expected)"}
     file mkdir [file dirname $out]
     set fh [open $out w]; puts -nonewline $fh [join $lines \n]; close $fh
 }
