@@ -111,6 +111,19 @@ test lvs-extract-1.5 {the LVS netlist: subckt dff_1, the schematic's ports, 26 d
         [regexp -all -line {^C} $t]
 } -result {0 dff_1 1 26 0 1 0}
 
+test lvs-extract-1.6 {through the package (scripts/ebb.tcl), ebb::extract -rc writes under EBB_BUILD} -body {
+    set b [lvst::cellbuild]
+    set s [file join [ebbtest::tmpdir] pk[incr lvst::n].tcl]
+    set fh [open $s w]
+    puts $fh "if {\[catch {\n    source [list [file join $::lvst::root scripts ebb.tcl]]\n    puts \"RESULT \[ebb::extract dff_1 -rc\]\"\n} err\]} {puts \"ERROR \$err\"; exit 1}\nexit 0"
+    close $fh
+    set old [expr {[info exists ::env(EBB_BUILD)] ? $::env(EBB_BUILD) : ""}]
+    set ::env(EBB_BUILD) $b
+    lassign [ebbtest::run magic -dnull -noconsole -rcfile $::ebbtest::magicrc $s < /dev/null] rc out
+    if {$old eq ""} {unset ::env(EBB_BUILD)} else {set ::env(EBB_BUILD) $old}
+    list $rc [regexp -line "^RESULT [file join $b dff_1 4_rc dff_1.rc.spice]\$" $out]
+} -result {0 1}
+
 # ---- the gate on the clean copy
 test lvs-gate-1.1 {the clean tree passes: unique match, no property error, same port order} -body {
     lassign [lvst::gate $lvst::clean lvs] rc pf out

@@ -9,7 +9,8 @@
 #       schematic's; it is not rewritten here).
 #   ebb::extract CELL -rc        -> BUILD/CELL/4_rc/CELL.rc.spice  (parasitic netlist)
 #                                   BUILD/CELL/4_rc/CELL.c.spice   (C-only, for comparison)
-#   option -build DIR            build folder (default: $env(EBB_BUILD), else ROOT/build)
+#   option -build DIR            build folder (default: the package's ::ebb::build, else
+#                                $env(EBB_BUILD), else ROOT/build)
 #
 # The layout is read from BUILD/CELL/1_cell/CELL.mag (device subcells beside it).  It is
 # flattened into a scratch cell before extraction, and `extract path` is set to the run
@@ -28,6 +29,8 @@
 #     two nets, in proportion to Magic's values there (the substrate capacitance of a
 #     resisted net thus follows Magic's distribution along the net); where Magic's RC run
 #     has none between them it goes between the nets' main nodes.
+# Magic chooses which nets get resistor networks (extresist tolerance 10): on dff_1 it was
+# the 7 port nets of 21; the other nets keep one node each.
 # Each net's total capacitance is therefore that of the C-only extraction, which
 # checks/rc.tcl then checks independently.  Devices must be the same in both runs.
 #
@@ -44,10 +47,12 @@ namespace eval ebb::extract_ {
     variable flatprefix ebbflat__
 }
 
-# ebb::extract_::build_dir -- the build folder: -build, else $env(EBB_BUILD), else ROOT/build.
+# ebb::extract_::build_dir -- the build folder: -build, else the package's ::ebb::build
+# (lib/ebb/ebb.tcl), else $env(EBB_BUILD), else ROOT/build.
 proc ebb::extract_::build_dir {opt} {
     variable root
     if {$opt ne ""} {return [file normalize $opt]}
+    if {[info exists ::ebb::build] && $::ebb::build ne ""} {return [file normalize $::ebb::build]}
     if {[info exists ::env(EBB_BUILD)] && $::env(EBB_BUILD) ne ""} {
         return [file normalize $::env(EBB_BUILD)]
     }
