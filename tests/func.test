@@ -6,7 +6,8 @@
 #               90 % limits just past and just inside on each side, at each corner with the
 #               other corner clean; garbled and missing inputs.
 # func-run-*    the real runs: ngspice (tt, ss) on the parasitic netlist of dff_1 against
-#               iverilog on views/dff_1.v; a missing or garbled netlist must fail.
+#               iverilog on views/dff_1.v; a missing or garbled netlist must fail; a clock
+#               too fast for ss alone fails ss alone.
 
 source [file join [file dirname [info script]] lib common.tcl]
 
@@ -225,6 +226,16 @@ test func-run-2.2 {a garbled netlist (a device's line cut) fails the gate} -body
     lassign [funct::runflow $b $g tt] f c last
     list $f $c [string match FAIL* $last]
 } -result {1 1 1}
+
+test func-run-3.1 {at a 1.6 ns clock period (fast-1600.stim) ss alone fails while tt passes} -body {
+    set b [file join [ebbtest::tmpdir] frun4]
+    file delete -force $b
+    set r1 [ebbtest::run tclsh $::funct::flow $::funct::cell -build $b -netlist [funct::rcnetlist] \
+        -stim [file join $::funct::root tests cases func fast-1600.stim]]
+    set r2 [ebbtest::run tclsh [file join $::funct::root checks func.tcl] [file join $b $::funct::cell 5_func] \
+        [file join $::funct::root tests cases func fast-1600.stim] tt ss]
+    list [lindex $r1 0] [lindex $r2 0] [funct::corner [lindex $r2 1] tt] [funct::corner [lindex $r2 1] ss]
+} -result {0 1 ok FAIL}
 
 # keep the scratch folders only when something failed
 if {$::tcltest::numTests(Failed) == 0} {file delete -force [ebbtest::tmpdir]}
