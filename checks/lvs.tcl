@@ -10,8 +10,9 @@
 #   - both netlists exist, are not empty and hold .subckt CELL; the layout one has devices;
 #   - the report's last "Final result:" is "Circuits match uniquely." for CELL, right
 #     after "Cell pin lists are equivalent." and "Device classes CELL and CELL are
-#     equivalent.", and nothing but netgen's closing "." line follows it (a report cut
-#     short, or one with more after the verdict, fails);
+#     equivalent.", and what follows it is netgen's closing "." line alone or netgen's
+#     property-error block (judged by the next item): a report cut short right after the
+#     verdict, or one going on with anything else, fails;
 #   - no "Property errors were found" and no "with property errors" anywhere in it
 #     (netgen prints "Circuits match uniquely." even when W or L is out of tolerance);
 #   - the extracted .subckt port order equals the schematic's, name for name (netgen
@@ -91,9 +92,10 @@ proc lvs::check {report layout schem cell} {
         } elseif {$prev ne $want} {
             lappend out "netgen verdict: the final result does not follow the pin and class match of $cell FAIL"
             lappend fails "netgen report does not show $cell matched"
-        } elseif {[llength $tail] != 1 || [string trim [lindex $tail 0]] ne "."} {
-            lappend out "netgen verdict: \"Circuits match uniquely.\" but the report goes on or ends early ([llength $tail] line(s) after it) FAIL"
-            lappend fails "netgen report has lines after the final result or lacks its closing line"
+        } elseif {!([llength $tail] == 1 && [string trim [lindex $tail 0]] eq ".")
+                  && [string trim [lindex $tail 0]] ne "Property errors were found."} {
+            lappend out "netgen verdict: \"Circuits match uniquely.\" but the report ends early or goes on with something else ([llength $tail] line(s) after it) FAIL"
+            lappend fails "netgen report lacks its closing line after the final result"
         } else {
             lappend out "netgen verdict: Circuits match uniquely. ok"
         }

@@ -219,25 +219,25 @@ test lvs-fault-1.1 {two ports swapped in the schematic's .subckt line: LVS alone
 } -result {lvs FAIL items {netgen ok property ok port FAIL} rc PASS}
 test lvs-fault-1.2 {one device's L 1.07 % longer in the schematic: LVS alone fails, on properties} -body {
     lvst::fault lvs-sch-l-long-past.patch
-} -result {lvs FAIL items {netgen FAIL property FAIL port ok} rc PASS}
+} -result {lvs FAIL items {netgen ok property FAIL port ok} rc PASS}
 test lvs-fault-1.3 {one device's L 0.93 % longer in the schematic: LVS passes} -body {
     lvst::fault lvs-sch-l-long-inside.patch
 } -result {lvs PASS items {netgen ok property ok port ok} rc PASS}
 test lvs-fault-1.4 {one device's L 1.07 % shorter in the schematic: LVS alone fails} -body {
     lvst::fault lvs-sch-l-short-past.patch
-} -result {lvs FAIL items {netgen FAIL property FAIL port ok} rc PASS}
+} -result {lvs FAIL items {netgen ok property FAIL port ok} rc PASS}
 test lvs-fault-1.5 {one device's L 0.94 % shorter in the schematic: LVS passes} -body {
     lvst::fault lvs-sch-l-short-inside.patch
 } -result {lvs PASS items {netgen ok property ok port ok} rc PASS}
 test lvs-fault-1.6 {the clock inverter's W 1.02 % wider in the schematic: LVS alone fails} -body {
     lvst::fault lvs-sch-w-wide-past.patch
-} -result {lvs FAIL items {netgen FAIL property FAIL port ok} rc PASS}
+} -result {lvs FAIL items {netgen ok property FAIL port ok} rc PASS}
 test lvs-fault-1.7 {the clock inverter's W 0.98 % wider in the schematic: LVS passes} -body {
     lvst::fault lvs-sch-w-wide-inside.patch
 } -result {lvs PASS items {netgen ok property ok port ok} rc PASS}
 test lvs-fault-1.8 {the clock inverter's W 1.03 % narrower in the schematic: LVS alone fails} -body {
     lvst::fault lvs-sch-w-narrow-past.patch
-} -result {lvs FAIL items {netgen FAIL property FAIL port ok} rc PASS}
+} -result {lvs FAIL items {netgen ok property FAIL port ok} rc PASS}
 test lvs-fault-1.9 {the clock inverter's W 0.99 % narrower in the schematic: LVS passes} -body {
     lvst::fault lvs-sch-w-narrow-inside.patch
 } -result {lvs PASS items {netgen ok property ok port ok} rc PASS}
@@ -256,10 +256,10 @@ test lvs-fault-2.3 {the master latch's storage node m1 cut: LVS fails and the fu
 } -result {FAIL FAIL}
 test lvs-fault-2.4 {the clock inverter's pfet drawn 0.61 um (1.67 % wide): LVS alone fails} -body {
     lvst::fault lvs-lay-wclk-past.patch 1
-} -result {lvs FAIL items {netgen FAIL property FAIL port ok} rc PASS func PASS}
+} -result {lvs FAIL items {netgen ok property FAIL port ok} rc PASS func PASS}
 test lvs-fault-2.5 {the clock inverter's pfet drawn 0.59 um (1.69 % narrow): LVS alone fails} -body {
     lvst::fault lvs-lay-wclk-narrow-past.patch 1
-} -result {lvs FAIL items {netgen FAIL property FAIL port ok} rc PASS func PASS}
+} -result {lvs FAIL items {netgen ok property FAIL port ok} rc PASS func PASS}
 
 if {$::tcltest::numTests(Failed) == 0} {file delete -force [ebbtest::tmpdir]}
 cleanupTests
