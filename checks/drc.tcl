@@ -109,30 +109,45 @@ proc klayout_item {cell ctx path} {
     if {![regexp {<top-cell>([^<]*)</top-cell>} $t - top] || $top ne $want} {
         return [list 0 "top cell is '[expr {[info exists top] ? $top : {}}]', not $want"]
     }
-    # Categories: the <categories> block up to the <cells> block.
-    if {![regexp {<categories>(.*?)</categories>\s*<cells} $t - cats]} {
-        if {[regexp {<categories/>} $t]} {return [list 0 "no rule categories (no rule group was run)"]}
+    # Categories: the <categories> block, up to the last </categories> before <cells>.
+    # (String searches, not regular expressions with lazy quantifiers, which take seconds on these files.)
+    set c0 [string first "<categories>" $t]
+    set cells [string first "<cells" $t]
+    if {$c0 < 0 || $cells < 0 || $cells < $c0} {
+        if {[string first "<categories/>" $t] >= 0} {return [list 0 "0 rule categories (no rule group was run)"]}
         return [list 0 "no categories block"]
     }
+    set c1 [string last "</categories>" $t $cells]
+    if {$c1 < $c0} {return [list 0 "categories block not closed"]}
+    set cats [string range $t $c0 $c1]
     set names {}
     foreach {- n} [regexp -all -inline {<category>\s*<name>([^<]*)</name>} $cats] {lappend names $n}
     set ncat [llength [lsort -unique $names]]
     if {$ncat < $min_categories} {
         return [list 0 "$ncat rule categories, fewer than the $min_categories of feol+beol+offgrid"]
     }
-    # Items (markers).
-    if {[regexp {<items\s*/>} $t]} {
+    # Items (markers): the <items> block after <cells>.
+    set rest [string range $t $cells end]
+    set bad {}
+    if {[regexp {<items\s*/>} $rest]} {
         set nitems 0
-        set bad {}
-    } elseif {[regexp {<items>(.*)</items>} $t - items]} {
-        set nitems [regexp -all {<item>} $items]
-        set bad {}
-        foreach {- c} [regexp -all -inline {<item>.*?<category>([^<]*)</category>} $items] {
-            lappend bad [string trim $c ']
+    } else {
+        set i0 [string first "<items>" $rest]
+        set i1 [string last "</items>" $rest]
+        if {$i0 < 0 || $i1 < $i0} {return [list 0 "no items block"]}
+        set items [string range $rest $i0 $i1]
+        set nitems 0
+        set i 0
+        while {[set i [string first "<item>" $items $i]] >= 0} {
+            incr nitems
+            set e [string first "</item>" $items $i]
+            if {$e < 0} {return [list 0 "item not closed"]}
+            if {[regexp {<category>([^<]*)</category>} [string range $items $i $e] - c]} {
+                lappend bad [string trim $c ']
+            }
+            set i $e
         }
         set bad [lsort -unique $bad]
-    } else {
-        return [list 0 "no items block"]
     }
     if {$nitems != 0} {return [list 0 "$nitems markers ($bad), $ncat categories"]}
     return [list 1 "0 markers, $ncat categories"]

@@ -24,8 +24,12 @@ all: drc
 
 drc: $(foreach c,$(CELLS),$(BUILD)/$(c)/2_drc/verdict.txt)
 
-$(BUILD)/%/2_drc/verdict.txt: $(BUILD)/%/1_cell/%.gds $(DRC_SOURCES)
-	@$(MAKE) --no-print-directory -f $(ROOT)/Makefile drc-run DRC_CELL=$* DRC_GDS=$< DRC_OUT=$(@D)
+# one rule per cell (a pattern rule would not put the stem into both places of 1_cell/<cell>.gds)
+define drc_rule
+$(BUILD)/$(1)/2_drc/verdict.txt: $(BUILD)/$(1)/1_cell/$(1).gds $(DRC_SOURCES)
+	@$$(MAKE) --no-print-directory -f $(ROOT)/Makefile drc-run DRC_CELL=$(1) DRC_GDS=$$< DRC_OUT=$$(@D)
+endef
+$(foreach c,$(CELLS),$(eval $(call drc_rule,$(c))))
 
 drc-run:
 	@test -n "$(DRC_CELL)" -a -n "$(DRC_GDS)" -a -n "$(DRC_OUT)" || \

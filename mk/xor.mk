@@ -15,8 +15,12 @@ all: xor
 
 xor: $(foreach c,$(CELLS),$(BUILD)/$(c)/9_xor/verdict.txt)
 
-$(BUILD)/%/9_xor/verdict.txt: $(BUILD)/%/1_cell/%.gds $(XOR_SOURCES)
-	@$(MAKE) --no-print-directory -f $(ROOT)/Makefile xor-run XOR_CELL=$* XOR_GDS=$< XOR_OUT=$(@D)
+# one rule per cell (a pattern rule would not put the stem into both places of 1_cell/<cell>.gds)
+define xor_rule
+$(BUILD)/$(1)/9_xor/verdict.txt: $(BUILD)/$(1)/1_cell/$(1).gds $(XOR_SOURCES)
+	@$$(MAKE) --no-print-directory -f $(ROOT)/Makefile xor-run XOR_CELL=$(1) XOR_GDS=$$< XOR_OUT=$$(@D)
+endef
+$(foreach c,$(CELLS),$(eval $(call xor_rule,$(c))))
 
 xor-run:
 	@test -n "$(XOR_CELL)" -a -n "$(XOR_GDS)" -a -n "$(XOR_OUT)" || \
