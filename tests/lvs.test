@@ -68,7 +68,10 @@ proc lvst::cellbuild {} {
 }
 
 # one clean copy of the tree, built once, for the extraction and gate tests
-set lvst::clean [lvst::tree]
+if {[catch {lvst::tree} lvst::clean]} {
+    puts "lvs.test: building the clean copy failed: $lvst::clean"
+    set lvst::clean [file join [ebbtest::tmpdir] no-clean-copy]
+}
 
 # ---- ebb::extract
 test lvs-extract-1.1 {a bad cell name is an error naming it; nothing is written} -body {
