@@ -128,9 +128,11 @@ proc drctest::edit {p from to} {
 # ---- heavy runs, started before the tests ----
 set t0 [clock milliseconds]
 # Cases (0.005 um units): gap 26 = 0.13 um, 28 = 0.14 um between two met1 rectangles inside the cell;
-# edge 13 = 0.065 um, 14 = 0.07 um from the right edge (mirrored copy in the array: 0.13 / 0.14 um).
+# edge 13 = 0.065 um, 14 = 0.07 um from the right edge (mirrored copy in the array: 0.13 / 0.14 um);
+# far 3220 = the inv_1 pair 16.1 um from both edges of a 33.58 um wide cell.
 drctest::par [list [drctest::casejob m1gap_26 gap 26] [drctest::casejob m1gap_28 gap 28] \
-                   [drctest::casejob m1edge_13 edge 13] [drctest::casejob m1edge_14 edge 14]]
+                   [drctest::casejob m1edge_13 edge 13] [drctest::casejob m1edge_14 edge 14] \
+                   [drctest::casejob far_16 far 3220]]
 set drctest::cases [file join $drctest::tmp cases]
 set drctest::copies {}
 set drctest::copyerr {}
@@ -146,6 +148,7 @@ set jobs [list \
     [drctest::drcjob gap28 m1gap_28 $drctest::cases/m1gap_28.gds gap28] \
     [drctest::drcjob edge13 m1edge_13 $drctest::cases/m1edge_13.gds edge13] \
     [drctest::drcjob edge14 m1edge_14 $drctest::cases/m1edge_14.gds edge14] \
+    [drctest::drcjob far far_16 $drctest::cases/far_16.gds far] \
     [drctest::drcjob nokl m1gap_28 $drctest::cases/m1gap_28.gds nokl [list PATH=[drctest::pathwithout klayout]]] \
     [drctest::drcjob nomagic m1gap_28 $drctest::cases/m1gap_28.gds nomagic [list PATH=[drctest::pathwithout magic]]] \
     [drctest::drcjob wrongname nosuch_cell $drctest::cases/m1gap_28.gds wrongname] \
@@ -161,11 +164,11 @@ puts "drc.test: heavy runs took [expr {([clock milliseconds] - $t0) / 1000}] s"
 # ---- the cases were made ----
 test drc-case-0.1 {the near-limit case layouts were written} -body {
     set r {}
-    foreach n {m1gap_26 m1gap_28 m1edge_13 m1edge_14} {
+    foreach n {m1gap_26 m1gap_28 m1edge_13 m1edge_14 far_16} {
         lappend r [lindex $drctest::res(case-$n) 0] [file exists [file join $drctest::cases $n.gds]]
     }
     set r
-} -result {0 1 0 1 0 1 0 1}
+} -result {0 1 0 1 0 1 0 1 0 1}
 
 # ---- near-limit cases, both tools, both contexts ----
 test drc-limit-1.1 {met1 0.13 um apart inside the cell: every context fails in both tools} -body {
@@ -239,6 +242,13 @@ test drc-tool-3.2 {magic missing from PATH: the gate fails} -body {
     lassign $drctest::res(nomagic) code out
     list [expr {$code != 0}] [drctest::items $out m1gap_28] [string match "FAIL: *" [drctest::final $out]]
 } -result {1 {FAIL FAIL FAIL FAIL} 1}
+
+test drc-tool-3.3 {a layout that only Magic's deck has rules for (inv_1 pair 16.1 um from any tap, its nwell without a tap): the Magic items alone fail, with nwell.4, LU.2 and LU.3} -body {
+    lassign $drctest::res(far) code out
+    set m [drctest::readf $drctest::tmp/far/tap.magic.rpt]
+    list [expr {$code != 0}] [drctest::items $out far_16] [drctest::final $out] \
+        [regexp {\(nwell\.4\)} $m] [regexp {\(LU\.2\)} $m] [regexp {\(LU\.3\)} $m]
+} -result {1 {FAIL ok FAIL ok} {FAIL: tap magic, array magic} 1 1 1}
 
 # ---- the verdict on damaged reports (copies of the passing 0.14 um run) ----
 test drc-verdict-4.1 {the undamaged copy passes} -body {

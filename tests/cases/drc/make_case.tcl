@@ -6,10 +6,14 @@
 #                  edge: one met1 rectangle GAP from the cell's right edge (so a copy mirrored about that
 #                        edge, as in the array context, has its rectangle 2*GAP away; a tap cell there has
 #                        no met1 at that height)
+#                  far:  no met1 rectangle; the cell is 2*GAP + 1.38 um wide with the two inv_1 instances GAP
+#                        from its left edge and nothing else painted (a layout that only Magic's deck has rules
+#                        for: its nwell holds no tap and its diffusion is more than 15 um from any tap when
+#                        GAP is over 15 um: nwell.4, LU.2, LU.3; the KLayout deck has no such rules)
 #   EBB_CASE_GAP   the gap in Magic internal units (0.005 um): 26 = 0.13 um, 28 = 0.14 um, 13 = 0.065 um, ...
 #   EBB_CASE_OUT   folder for NAME.gds
 #
-# The case cell is double height like the product cells: 1.38 um x 5.44 um, FIXED_BBOX 0 0 276 1088, made
+# The case cell is double height like the product cells: 1.38 um x 5.44 um (kinds gap, edge), FIXED_BBOX 0 0 W 1088, made
 # of the kit's inv_1 as an instance in the lower half and a second instance flipped MX in the upper half
 # (they give the rails, the well band and devices); the met1 rectangles are painted in the case cell,
 # between the rails of the lower half, 0.40 x 0.60 um each (area 0.24 um2, over the 0.083 um2 minimum).
@@ -28,9 +32,16 @@ if {[catch {
     units internal
     addpath [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd mag]
     load $name -silent
-    getcell sky130_fd_sc_hd__inv_1 child 0 0 parent 0 0
-    getcell sky130_fd_sc_hd__inv_1 v child 0 0 parent 0 1088
-    property FIXED_BBOX "0 0 276 1088"
+    set xi 0
+    set W 276
+    if {$kind eq "far"} {
+        set xi $gap
+        set W [expr {2 * $gap + 276}]
+        if {$W % 92} {error "far: 2*GAP + 276 must be a multiple of 92"}
+    }
+    getcell sky130_fd_sc_hd__inv_1 child 0 0 parent $xi 0
+    getcell sky130_fd_sc_hd__inv_1 v child 0 0 parent $xi 1088
+    property FIXED_BBOX "0 0 $W 1088"
     # rectangles 80 x 120 units (0.40 x 0.60 um), y 0.80 .. 1.40 um
     set y0 160; set y1 280
     switch -- $kind {
@@ -46,7 +57,8 @@ if {[catch {
             box values [expr {$x1 - 80}] $y0 $x1 $y1
             paint metal1
         }
-        default {error "EBB_CASE_KIND must be gap or edge"}
+        far {}
+        default {error "EBB_CASE_KIND must be gap, edge or far"}
     }
     file mkdir $out
     cd $out
