@@ -9,7 +9,8 @@
 #   flops     NETLIST KITLIB SOURCE_V      no kit flop or latch in the routed netlist; the count of
 #                                          dff_1 instances equals the count in the block's source
 #   placement PLACEMENT_RPT ROWS_RPT SITE  check_placement passed; every dff_1 sits on a row of SITE
-#                                          at that row's origin y; SITE rows exist
+#                                          (lower-left y = the row's y, orientation one of the row's);
+#                                          SITE rows exist
 #   power     POWER_RPT                    check_power_grid passed on VDD and on VSS
 #   merge     MERGE_RPT EXPECTED_DFF       the merged GDS holds the top cell, the dff_1 layout equal
 #                                          (shape count per layer) to the input dff_1 GDS, and
@@ -35,6 +36,11 @@ proc blk::item {name ok text} {
     variable items; variable fails
     puts [format "%-10s %-4s %s" $name [expr {$ok ? "ok" : "MISS"}] $text]
     if {!$ok} {lappend fails "$name: $text"}
+}
+
+# A finite decimal number (Tcl's "string is double" also takes Inf and NaN).
+proc blk::isnum {x} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $x]
 }
 
 proc blk::slurp {f} {
@@ -104,11 +110,21 @@ proc blk::gate_placement {prpt rows site} {
         if {$line eq ""} continue
         if {[regexp {^row (\S+) site (\S+) x (-?\d+) y (-?\d+) orient (\S+) sites (\d+)$} $line - n s x y o c]} {
             incr nrows
-            if {$s eq $site} {incr nsite; dict set rowy $y $o}
+            if {$s eq $site} {incr nsite; dict set rowy $y [list $x $o $c]}
         } elseif {[regexp {^inst (\S+) master (\S+) x (-?\d+) y (-?\d+) orient (\S+) status (\S+)$} $line - n m x y o st]} {
             if {$m ne "dff_1"} continue
+            # On a row of SITE, at its y, inside it in x, in an orientation of that row
+            # (R0 row: R0 or MY; MX row: MX or R180).
             if {![dict exists $rowy $y]} {
                 item onrow 0 "dff_1 $n at y $y is not at the origin of a $site row"
+                continue
+            }
+            lassign [dict get $rowy $y] rx ro -
+            set allowed [dict get {R0 {R0 MY} MX {MX R180} MY {MY R0} R180 {R180 MX}} $ro]
+            if {$o ni $allowed} {
+                item orient 0 "dff_1 $n orientation $o on a $ro row"
+            } elseif {$x < $rx} {
+                item onrow 0 "dff_1 $n at x $x is left of its row's start $rx"
             } else {
                 incr k
             }
@@ -212,7 +228,7 @@ proc blk::gate_sta {rpt expected} {
     }
     item corner [expr {$kv(corner) eq "tt"}] "corner $kv(corner)"
     foreach k {setup_slack_ns hold_slack_ns} {
-        if {![string is double -strict $kv($k)]} {error "$rpt: $k '$kv($k)' is not a number"}
+        if {![isnum $kv($k)]} {error "$rpt: $k '$kv($k)' is not a number"}
         item [lindex [split $k _] 0] [expr {$kv($k) >= 0}] "worst $k $kv($k)"
     }
     foreach k {max_slew_violations max_capacitance_violations max_fanout_violations untimed_dff_1_data_pins} {
@@ -224,7 +240,7 @@ proc blk::gate_sta {rpt expected} {
     set eps [regexp -all -inline -line {^ebb-sta endpoint (\S+) setup_slack_ns (\S+) hold_slack_ns (\S+)$} $t]
     item eplines [expr {[llength $eps] / 4 == $expected}] "[expr {[llength $eps] / 4}] endpoint lines"
     foreach {- p s h} $eps {
-        if {![string is double -strict $s] || ![string is double -strict $h]} {
+        if {![isnum $s] || ![isnum $h]} {
             item $p 0 "endpoint $p slack '$s' / '$h' not numbers"
         } elseif {$s < 0 || $h < 0} {
             item $p 0 "endpoint $p setup $s hold $h"
@@ -268,6 +284,7 @@ proc blk::main {argv} {
             openroad  [list rc openroad [file join $d signoff openroad.rc]] \
             power     [list power [file join $d signoff power.rpt]] \
             placement [list placement [file join $d signoff placement.rpt] [file join $d signoff rows.rpt] $site] \
+            spec      [list rc spec [file join $d signoff spec.rc]] \
             merge_run [list rc merge [file join $d drc merge.rc]] \
             merge     [list merge [file join $d drc merge.rpt] $n] \
             sta_run   [list rc sta [file join $d signoff sta.rc]] \

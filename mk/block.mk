@@ -3,7 +3,8 @@
 #   make block      Yosys + OpenROAD (OpenROAD-flow-scripts, platform sky130hd) route dff_block,
 #                   whose flops are all dff_1; then the sign-off: placement check, OpenSTA at tt,
 #                   KLayout's sky130A_mr.drc and Magic's drc(full) on the merged GDS, Magic
-#                   extraction + netgen LVS.  Output in $(BUILD)/block/, verdict in
+#                   extraction + netgen LVS; block/check_spec.tcl compares the SDC and the corner-RC
+#                   pairs that STA used with block/dff_block/spec.yaml.  Output in $(BUILD)/block/, verdict in
 #                   $(BUILD)/block/verdict.txt (verdict.fail on a miss, and make fails).
 #   make block-run BLOCK_OUT=/abs/dir   the same into another folder (used by tests/block.test)
 #
@@ -12,6 +13,7 @@
 #                                            the regenerated ones)
 #   EBB_DFF_GDS     $(BUILD)/dff_1/1_cell/dff_1.gds (made by part cell: `make cells`)
 #   EBB_DFF_SPICE   cells/dff_1.spice, the hand-written schematic (LVS reference)
+# $(BLOCK_OUT)/inputs.txt names the views a run used (tests/block.test reruns a patched copy with them).
 # Each tool's exit code is kept in a .rc file and judged by block/check_block.tcl, so a missing
 # tool, a crash or a missing report fails the verdict.
 
@@ -51,6 +53,9 @@ block-run: $(BLOCK_VIEWS)
 	@for f in $(BLOCK_VIEWS) $(BLOCK_KIT_LIB) $(BLOCK_KIT_SPICE) $(BLOCK_NETGEN_SETUP) $(BLOCK_DECK) $(BLOCK_RCX); do \
 	  test -s $$f || { echo "block: missing input $$f"; exit 2; }; done
 	@rm -rf $(BLOCK_OUT); mkdir -p $(BLOCK_OUT)/orfs $(BLOCK_OUT)/signoff $(BLOCK_OUT)/drc $(BLOCK_OUT)/lvs
+	@printf 'EBB_SITE_LEF=%s\nEBB_DFF_LEF=%s\nEBB_DFF_LIB=%s\nEBB_DFF_GDS=%s\nEBB_DFF_SPICE=%s\n' \
+	  $(abspath $(EBB_SITE_LEF)) $(abspath $(EBB_DFF_LEF)) $(abspath $(EBB_DFF_LIB)) $(abspath $(EBB_DFF_GDS)) \
+	  $(abspath $(EBB_DFF_SPICE)) >$(BLOCK_OUT)/inputs.txt
 	@echo "block: OpenROAD-flow-scripts, $(BLOCK_CORES) threads (log $(BLOCK_OUT)/orfs/flow.log)"
 	@cd $(BLOCK_OUT)/orfs && env TMPDIR=/tmp EBB_BLOCK_DIR=$(BLOCK_SRC) \
 	  EBB_SITE_LEF=$(abspath $(EBB_SITE_LEF)) EBB_DFF_LEF=$(abspath $(EBB_DFF_LEF)) \
@@ -67,6 +72,9 @@ block-run: $(BLOCK_VIEWS)
 	  EBB_SDC=$(BLOCK_SRC)/constraint.sdc EBB_SPEF=$(BLOCK_OUT)/signoff/$(BLOCK_TOP).spef EBB_OUT=$(BLOCK_OUT)/signoff \
 	  sta -no_init -no_splash -exit $(BLOCK_SRC)/sta.tcl >sta.log 2>&1; \
 	  echo $$? >sta.rc; echo "block: sta exit $$(cat sta.rc)"
+	@cd $(BLOCK_OUT)/signoff && tclsh $(ROOT)/block/check_spec.tcl $(BLOCK_SRC)/spec.yaml $(BLOCK_SRC)/constraint.sdc \
+	  $(BLOCK_OUT)/signoff/sta.rpt $(BLOCK_OUT)/signoff/rcx.rpt >spec.rpt 2>&1; \
+	  echo $$? >spec.rc; echo "block: spec check exit $$(cat spec.rc)"
 	@cd $(BLOCK_OUT)/drc && klayout -b -r $(BLOCK_SRC)/merge_prep.py \
 	  -rd merged=$(BLOCK_OUT)/orfs/results/sky130hd/$(BLOCK_TOP)/base/6_final.gds -rd top=$(BLOCK_TOP) \
 	  -rd dff_gds=$(abspath $(EBB_DFF_GDS)) -rd out=$(BLOCK_OUT)/drc/$(BLOCK_TOP).signoff.gds \

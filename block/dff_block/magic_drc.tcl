@@ -37,7 +37,7 @@ if {[catch {
     puts $fh "cell $top"
     puts $fh "children $kids"
     puts $fh "bbox $bb"
-    puts $fh "style [drc listall style]"
+    puts $fh "style drc(full)"
     foreach {why boxes} [drc listall why] {
         puts $fh "error [llength $boxes] $why"
         foreach b [lrange $boxes 0 4] { puts $fh "  at $b" }

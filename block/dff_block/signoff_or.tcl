@@ -4,9 +4,10 @@
 #     EBB_OUT      output folder
 #     EBB_RCX      OpenRCX rules file (the block's RC corner, see spec.yaml)
 # Writes: placement.rpt (check_placement; a last line PLACEMENT PASS / PLACEMENT FAIL),
-#         rows.rpt (each row: site, origin, orientation; each dff_1 and its row),
+#         rows.rpt (each row: site, origin, orientation; each instance: lower-left corner,
+#                   orientation),
 #         power.rpt (check_power_grid of VDD and VSS: lines "power <net> PASS|FAIL ..."),
-#         dff_block.spef (corner tt), dff_block.pwr.v (power-aware netlist).
+#         dff_block.spef (corner tt), rcx.rpt ("rcx corner <c> model_index <n> rules <file> spef <file>"), dff_block.pwr.v (power-aware netlist).
 # Any Tcl error exits 1.
 
 proc fail {msg} { puts "ERROR: signoff_or.tcl: $msg"; exit 1 }
@@ -38,7 +39,9 @@ if {[catch {
     }
     foreach inst [$block getInsts] {
         set m [[$inst getMaster] getName]
-        lassign [$inst getOrigin] x y
+        # x y: lower-left corner of the placed cell (whatever its orientation)
+        set bb [$inst getBBox]
+        set x [$bb xMin]; set y [$bb yMin]
         puts $fh "inst [$inst getName] master $m x $x y $y orient [$inst getOrient] status [$inst getPlacementStatus]"
     }
     close $fh
@@ -56,6 +59,9 @@ if {[catch {
     define_process_corner -ext_model_index 0 tt
     extract_parasitics -ext_model_file $::env(EBB_RCX)
     write_spef $out/dff_block.spef
+    set fh [open $out/rcx.rpt w]
+    puts $fh "rcx corner tt model_index 0 rules $::env(EBB_RCX) spef $out/dff_block.spef"
+    close $fh
 
     # Power-aware netlist for LVS.
     write_verilog -include_pwr_gnd $out/dff_block.pwr.v

@@ -7,7 +7,7 @@
 #     EBB_SPEF      parasitics of corner tt (signoff_or.tcl, OpenRCX)
 #     EBB_OUT       output folder
 # Corner-RC pair (spec.yaml, corners): Liberty corner tt <-> extraction corner tt.
-# Writes sta.rpt: the paths, then lines "ebb-sta <item> <value>" read by check_sta.tcl.
+# Writes sta.rpt: the paths, then lines "ebb-sta <item> <value>" read by block/check_block.tcl (gate sta) and block/check_spec.tcl.
 
 proc fail {msg} { puts "ERROR: sta.tcl: $msg"; exit 1 }
 foreach v {EBB_KIT_LIB EBB_DFF_LIB EBB_NETLIST EBB_SDC EBB_SPEF EBB_OUT} {
@@ -30,6 +30,12 @@ if {[catch {
     puts $fh [report_checks -corner tt -path_delay min -format full_clock_expanded -fields {slew cap fanout} -digits 4 -endpoint_count 1]
     puts $fh [report_check_types -max_slew -max_capacitance -max_fanout -violators]
     puts $fh "ebb-sta corner tt"
+    # The Liberty files that STA holds (all read with -corner tt: one corner).
+    foreach l [get_libs *] {
+        puts $fh "ebb-sta liberty tt [get_property $l filename]"
+    }
+    puts $fh "ebb-sta spef tt $::env(EBB_SPEF)"
+    puts $fh "ebb-sta sdc $::env(EBB_SDC)"
     puts $fh "ebb-sta setup_slack_ns [format %.4f [worst_slack -max]]"
     puts $fh "ebb-sta hold_slack_ns [format %.4f [worst_slack -min]]"
     puts $fh "ebb-sta setup_tns_ns [format %.4f [total_negative_slack -max]]"
