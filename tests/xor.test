@@ -87,6 +87,26 @@ test xor-self-1.2 {the self-comparison compared every kit cell (count made here)
     list [expr {[xortest::field $rpt compared] == $xortest::nkit}] [expr {[xortest::field $rpt kitcells] == $xortest::nkit}]
 } -result {1 1}
 
+test xor-self-1.3 {the kit's dfxtp_1 placed mirrored (MX) and moved inside another cell is still found equal} -body {
+    set g [file join $xortest::tmp flipped.gds]
+    xortest::writef [file join $xortest::tmp flipped.py] [string map [list @KIT@ $xortest::kit @OUT@ $g] {
+import pya
+kit = pya.Layout()
+kit.read('@KIT@')
+ly = pya.Layout()
+ly.dbu = kit.dbu
+top = ly.create_cell('flipped')
+sub = ly.create_cell('sub')
+sub.copy_tree(kit.cell('sky130_fd_sc_hd__dfxtp_1'))
+top.insert(pya.CellInstArray(sub.cell_index(), pya.Trans(pya.Trans.M0, 12340, 5670)))
+ly.write('@OUT@')
+}]
+    lassign [ebbtest::run klayout -b -r [file join $xortest::tmp flipped.py]] krc
+    lassign [xortest::xor flipped $g flipped] code out
+    set rpt [file join $xortest::tmp flipped xor.rpt]
+    list $krc [expr {$code != 0}] [regexp -line {^equal sky130_fd_sc_hd__dfxtp_1 MX$} [xortest::readf $rpt]]
+} -result {0 1 1}
+
 test xor-pass-2.1 {a cell equal to no kit cell passes, with every kit cell compared} -body {
     lassign [xortest::xor m1edge_14 [file join $xortest::cases m1edge_14.gds] case] code out
     set rpt [file join $xortest::tmp case xor.rpt]
