@@ -2,7 +2,8 @@
 # flow/2_drc_klayout.py, checks/drc.tcl, mk/drc.mk (`make drc`, `make drc-run`).
 #
 # Inputs: near-limit met1 cases made by tests/cases/drc/make_case.tcl (1.38 x 5.44 um cells of two kit
-# inv_1 instances plus painted met1 rectangles); the real dff_1 built from source in copies of the tree,
+# inv_1 instances plus painted met1 rectangles), near-limit npc cases made by tests/cases/drc/npc_case.py,
+# a tapless wide case (make_case.tcl, kind far); the real dff_1 built from source in copies of the tree,
 # one clean, one with tests/faults/drc-met1-spacing.patch (0.13 um) and one with
 # tests/faults/drc-met1-spacing-inside.patch (0.14 um). Expected answers come from the met1
 # spacing rule (0.14 um, met1.2 in Magic's sky130A deck and m1.2 in the KLayout deck) and the cases'
@@ -130,10 +131,17 @@ set t0 [clock milliseconds]
 # Cases (0.005 um units): gap 26 = 0.13 um, 28 = 0.14 um between two met1 rectangles inside the cell;
 # edge 13 = 0.065 um, 14 = 0.07 um from the right edge (mirrored copy in the array: 0.13 / 0.14 um);
 # far 3220 = the inv_1 pair 16.1 um from both edges of a 33.58 um wide cell.
+# (npc cases: made above by tests/cases/drc/npc_case.py.)
 drctest::par [list [drctest::casejob m1gap_26 gap 26] [drctest::casejob m1gap_28 gap 28] \
                    [drctest::casejob m1edge_13 edge 13] [drctest::casejob m1edge_14 edge 14] \
                    [drctest::casejob far_16 far 3220]]
 set drctest::cases [file join $drctest::tmp cases]
+# npc cases (KLayout-made): npc rectangle 0.26 / 0.27 um from the right edge (npc.2 spacing 0.27 um)
+foreach g {260 270} {
+    set drctest::res(case-npc_$g) [ebbtest::run klayout -b -r [file join $drctest::root tests cases drc npc_case.py] \
+        -rd kit_gds=[file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd gds sky130_fd_sc_hd.gds] \
+        -rd name=npc_$g -rd gap=$g -rd out=$drctest::cases]
+}
 set drctest::copies {}
 set drctest::copyerr {}
 foreach {k p} {clean {} fault tests/faults/drc-met1-spacing.patch inside tests/faults/drc-met1-spacing-inside.patch} {
@@ -148,6 +156,8 @@ set jobs [list \
     [drctest::drcjob gap28 m1gap_28 $drctest::cases/m1gap_28.gds gap28] \
     [drctest::drcjob edge13 m1edge_13 $drctest::cases/m1edge_13.gds edge13] \
     [drctest::drcjob edge14 m1edge_14 $drctest::cases/m1edge_14.gds edge14] \
+    [drctest::drcjob npc260 npc_260 $drctest::cases/npc_260.gds npc260] \
+    [drctest::drcjob npc270 npc_270 $drctest::cases/npc_270.gds npc270] \
     [drctest::drcjob far far_16 $drctest::cases/far_16.gds far] \
     [drctest::drcjob nokl m1gap_28 $drctest::cases/m1gap_28.gds nokl [list PATH=[drctest::pathwithout klayout]]] \
     [drctest::drcjob nomagic m1gap_28 $drctest::cases/m1gap_28.gds nomagic [list PATH=[drctest::pathwithout magic]]] \
@@ -164,11 +174,11 @@ puts "drc.test: heavy runs took [expr {([clock milliseconds] - $t0) / 1000}] s"
 # ---- the cases were made ----
 test drc-case-0.1 {the near-limit case layouts were written} -body {
     set r {}
-    foreach n {m1gap_26 m1gap_28 m1edge_13 m1edge_14 far_16} {
+    foreach n {m1gap_26 m1gap_28 m1edge_13 m1edge_14 far_16 npc_260 npc_270} {
         lappend r [lindex $drctest::res(case-$n) 0] [file exists [file join $drctest::cases $n.gds]]
     }
     set r
-} -result {0 1 0 1 0 1 0 1 0 1}
+} -result {0 1 0 1 0 1 0 1 0 1 0 1 0 1}
 
 # ---- near-limit cases, both tools, both contexts ----
 test drc-limit-1.1 {met1 0.13 um apart inside the cell: every context fails in both tools} -body {
@@ -201,6 +211,17 @@ test drc-limit-1.6 {a passing run wrote verdict.txt; a failing one verdict.fail 
     list [file exists $drctest::tmp/gap28/verdict.txt] [file exists $drctest::tmp/gap28/verdict.fail] \
          [file exists $drctest::tmp/gap26/verdict.txt] [file exists $drctest::tmp/gap26/verdict.fail]
 } -result {1 0 0 1}
+
+test drc-limit-1.7 {npc 0.26 um from the right edge (0.26 um from a kit inv_1's npc in the array): only the array's KLayout item fails, with npc.2} -body {
+    lassign $drctest::res(npc260) code out
+    list [expr {$code != 0}] [drctest::items $out npc_260] [drctest::final $out] \
+        [regexp {<category>'npc\.2'</category>} [drctest::readf $drctest::tmp/npc260/array.klayout.lyrdb]]
+} -result {1 {ok ok ok FAIL} {FAIL: array klayout} 1}
+
+test drc-limit-1.8 {npc 0.27 um from the right edge: passes} -body {
+    lassign $drctest::res(npc270) code out
+    list $code [drctest::items $out npc_270] [drctest::final $out]
+} -result {0 {ok ok ok ok} PASS}
 
 # ---- known traps ----
 test drc-trap-2.1 {KLayout deck with no rule group set exits 0 with a report of no categories: the verdict fails} -body {
