@@ -44,7 +44,7 @@ magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicr
 |---|---|
 | `ebb::cell dff -drive 1 -w {mn_clk 0.36 mp_fb 0.42}` | exists: `ebb::cell` (family dff, drive 1) |
 | `ebb::extract dff_1 -rc` | exists: `ebb::extract` |
-| `ebb::sim dff_1 -corners {tt ss}` | not built: on the unmet list |
+| `ebb::sim dff_1 -corners {tt ss}` | exists: `ebb::sim` |
 | `ebb::views dff_1` | exists: `ebb::views` |
 | `make block` | exists: `make block` |
 | `ebb::cell sdff -drive 1 -w {mn_clk 0.36 mp_fb 0.42}` | not built: on the unmet list |
