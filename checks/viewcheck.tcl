@@ -15,10 +15,11 @@
 #       Each PORT rectangle of each pin of the LEF lies on a same-named pin shape of the layout. PINS.txt is
 #       the dump of the layout's GDS written by checks/gdspins.py (KLayout): lines
 #       `SHAPE <pin name> <LEF layer> x1 y1 x2 y2` in um, then `END`.
-#   tclsh checks/viewcheck.tcl bench  LIB.lib BENCH.txt [TOLS]
-#       Compares Liberty entries with the figures of the independent bench (tests/bench/bench.tcl), as
-#       written by flow/8_viewcheck.tcl. Each bench line names the Liberty entry it measures and a tolerance
-#       rule; see vc::bench_check.
+#   tclsh checks/viewcheck.tcl file   COMMITTED REGENERATED
+#       Two files are equal byte for byte (site LEF, CDL, Verilog); both must exist and not be empty.
+#   tclsh checks/viewcheck.tcl bench  LIB.lib BENCH.txt CELL
+#       Compares Liberty entries of CELL with the figures of the independent bench (tests/bench/bench.tcl),
+#       as written by flow/8_viewcheck.tcl; the tolerances are vc::tol; see vc::bench_check.
 #
 # The procedures are also used by tests (source this file; nothing runs when it is sourced).
 
@@ -478,6 +479,142 @@ proc vc::pins_check {lef shapes} {
 }
 
 # ---------------------------------------------------------------------------------------------------
+# Liberty against the independent bench
+
+namespace eval vc {
+    # Tolerances of the bench comparison: {relative absolute_ps}; a figure passes when
+    # |liberty - bench| <= max(relative * |bench|, absolute) (absolute in ps for times, 0 otherwise).
+    # arc: the ebb-scan specification's limit for one re-simulated arc (paragraph "CI must run this check").
+    # The others are this gate's own, set to catch a factor of 2, a swapped edge or sense, and min for
+    # max (tests/indep.test builds those variants from the committed Liberty and shows that they fail).
+    variable tol [dict create arc {0.05 2.0} table {0.10 2.0} constraint {0.15 5.0} capacitance {0.15 0} \
+        power {0.20 0} leakage {0.20 0}]
+}
+
+# vc::idx_eq -- 1 if two index values are equal to 1e-6 relative.
+proc vc::idx_eq {a b} {
+    return [expr {[isnum $a] && [isnum $b] && abs($a - $b) <= 1e-6 * max(abs($a), abs($b), 1e-12)}]
+}
+
+# vc::find1 -- the one key of a flattened Liberty matching a glob pattern; error if none or several.
+proc vc::find1 {flat pat} {
+    set ks [lsearch -all -inline -glob [dict keys $flat] $pat]
+    if {[llength $ks] != 1} {error "[llength $ks] Liberty entries match $pat"}
+    return [lindex $ks 0]
+}
+
+# vc::table_at -- value of a table entry key (…/values) at i (and j), after checking the index values.
+proc vc::table_at {flat key i j x1 x2} {
+    set base [string range $key 0 end-6]
+    set vals [lindex [dict get $flat $key] 1]
+    set ix1 [lindex [dict get $flat ${base}index_1] 1 0]
+    if {![idx_eq [lindex $ix1 $i] $x1]} {error "$base: index_1\[$i\] is [lindex $ix1 $i], the bench ran at $x1"}
+    if {$j eq ""} {
+        if {[llength $vals] == 1} {return [lindex $vals 0 $i]}
+        return [lindex $vals $i 0]
+    }
+    set ix2 [lindex [dict get $flat ${base}index_2] 1 0]
+    if {![idx_eq [lindex $ix2 $j] $x2]} {error "$base: index_2\[$j\] is [lindex $ix2 $j], the bench ran at $x2"}
+    set v [lindex $vals $i $j]
+    if {$v eq ""} {error "$base: no value at \[$i $j\]"}
+    return $v
+}
+
+# vc::judge -- one comparison line and its verdict (1 = pass).
+proc vc::judge {what lib bench kind tunit} {
+    variable tol
+    lassign [dict get $tol $kind] rel absps
+    set abs [expr {$tunit eq "" ? 0.0 : $absps / $tunit}]
+    set ok [within $lib $bench $rel $abs]
+    set dev [expr {$bench != 0 ? 100.0 * ($lib - $bench) / abs($bench) : ($lib == 0 ? 0 : 1e9)}]
+    set lim [expr {$abs > 0 ? [format "%g %% or %g ps" [expr {100 * $rel}] $absps] : [format "%g %%" [expr {100 * $rel}]]}]
+    return [list $ok [format "%-4s %-58s liberty %-11.5g bench %-11.5g %+7.1f %% (limit %s)" \
+        [expr {$ok ? "ok" : "FAIL"}] $what $lib $bench $dev $lim]]
+}
+
+# vc::bench_check -- compare a Liberty tree with a bench file of flow/8_viewcheck.tcl. Returns {lines fails}.
+proc vc::bench_check {tree file cell} {
+    if {![file exists $file]} {error "$file: missing"}
+    set fh [open $file]; set text [read $fh]; close $fh
+    set flat [lib_flatten $tree]
+    set tu [lib_time_unit $tree]
+    set lines {}; set fails 0; set ended 0; set narc 0
+    set q "/library(*)/cell($cell)"
+    foreach line [split $text \n] {
+        set w [regexp -all -inline {\S+} $line]
+        if {![llength $w] || [string index [lindex $w 0] 0] eq "#"} continue
+        if {$ended} {error "$file: text after END"}
+        set res {}
+        switch -- [lindex $w 0] {
+            arc - table {
+                lassign $w kind t i j x1 x2 v
+                if {[llength $w] != 7} {error "$file: line not understood: $line"}
+                set tk [find1 $flat "$q/pin(Q)/timing(*timing_type=rising_edge*)/$t\(*)/values"]
+                set lv [table_at $flat $tk $i $j $x1 $x2]
+                lappend res [judge "Q $t \[$i,$j\] ($x1, $x2)" $lv $v $kind $tu]
+                if {$kind eq "arc"} {incr narc}
+            }
+            constraint {
+                lassign $w - tt t i j x1 x2 v r
+                if {[llength $w] != 9} {error "$file: line not understood: $line"}
+                set tk [find1 $flat "$q/pin(D)/timing(*timing_type=$tt*)/$t\(*)/values"]
+                set lv [table_at $flat $tk $i $j $x1 $x2]
+                # The bench's search resolution widens the absolute limit.
+                variable tol
+                set keep $tol
+                lassign [dict get $tol constraint] rel absps
+                dict set tol constraint [list $rel [expr {$absps + $r * $tu}]]
+                lappend res [judge "D $tt $t \[$i,$j\] ($x1, $x2)" $lv $v constraint $tu]
+                set tol $keep
+            }
+            capacitance {
+                lassign $w - pin r f
+                if {[llength $w] != 4} {error "$file: line not understood: $line"}
+                find1 $flat "$q/pin($pin)/capacitance"
+                foreach a {rise_capacitance fall_capacitance capacitance} b [list $r $f [expr {($r + $f) / 2}]] {
+                    set ks [lsearch -all -inline -glob [dict keys $flat] "$q/pin($pin)/$a"]
+                    if {![llength $ks]} continue
+                    lappend res [judge "$pin $a" [lindex [dict get $flat [lindex $ks 0]] 1 0 0] $b capacitance ""]
+                }
+            }
+            power {
+                lassign $w - pin t m x v
+                if {[llength $w] != 6} {error "$file: line not understood: $line"}
+                set tk [find1 $flat "$q/pin($pin)/internal_power(*)/$t\(*)/values"]
+                set lv [table_at $flat $tk $m "" $x ""]
+                lappend res [judge "$pin internal_power $t \[$m\] ($x)" $lv $v power ""]
+            }
+            leakage {
+                lassign $w - when v
+                if {[llength $w] != 3} {error "$file: line not understood: $line"}
+                set tk [find1 $flat "$q/leakage_power(when=$when)/value"]
+                lappend res [judge "leakage_power when $when" [lindex [dict get $flat $tk] 1 0 0] $v leakage ""]
+            }
+            leakage_mean {
+                lassign $w - v
+                set tk [find1 $flat "$q/cell_leakage_power"]
+                lappend res [judge "cell_leakage_power (mean of the states)" [lindex [dict get $flat $tk] 1 0 0] $v leakage ""]
+            }
+            END {set ended 1; continue}
+            default {error "$file: line not understood: $line"}
+        }
+        foreach r $res {
+            lassign $r ok l
+            lappend lines $l
+            if {!$ok} {incr fails}
+        }
+    }
+    if {!$ended} {error "$file: no END line (the bench did not finish)"}
+    if {$narc == 0} {error "$file: no arc figure"}
+    # The CLK-to-Q arc is timed from the rising clock edge and may move Q either way.
+    foreach k [lsearch -all -inline -glob [dict keys $flat] "$q/pin(Q)/timing(*)/timing_sense"] {
+        set s [lindex [dict get $flat $k] 1 0 0]
+        if {$s ne "non_unate"} {lappend lines "FAIL Q timing_sense is $s, not non_unate"; incr fails}
+    }
+    return [list $lines $fails]
+}
+
+# ---------------------------------------------------------------------------------------------------
 # Main
 
 proc vc::verdict {fails reason} {
@@ -514,6 +651,18 @@ proc vc::main {argv} {
             puts "ok   $com equals $reg ([string length $a] bytes)"
             verdict 0 ""
         }
+        file {
+            lassign [lrange $argv 1 end] com reg
+            foreach f [list $com $reg] {
+                if {$f eq "" || ![file exists $f]} {verdict 1 "file '$f' is missing"}
+                if {[file size $f] == 0} {verdict 1 "file $f is empty"}
+            }
+            set fh [open $com rb]; set a [read $fh]; close $fh
+            set fh [open $reg rb]; set b [read $fh]; close $fh
+            if {$a ne $b} {verdict 1 "$com differs from $reg"}
+            puts "ok   $com equals $reg ([string length $a] bytes)"
+            verdict 0 ""
+        }
         lib {
             lassign [lrange $argv 1 end] com reg
             if {[catch {
@@ -539,10 +688,10 @@ proc vc::main {argv} {
             verdict $fails "$fails LEF pin rectangles are not on same-named layout pin shapes"
         }
         bench {
-            set libf [lindex $argv 1]; set benchf [lindex $argv 2]
+            lassign [lrange $argv 1 end] libf benchf cell
             if {[catch {
                 set lt [lib_read $libf]
-                set res [bench_check $lt $benchf]
+                set res [bench_check $lt $benchf $cell]
             } e]} {verdict 1 $e}
             lassign $res lines fails
             foreach l $lines {puts $l}
@@ -550,7 +699,7 @@ proc vc::main {argv} {
             verdict $fails "$fails Liberty figures differ from the independent bench"
         }
         default {
-            puts "usage: viewcheck.tcl lef|lib|pins|bench ..."
+            puts "usage: viewcheck.tcl lef|file|lib|pins|bench ..."
             verdict 1 "unknown sub-command '$cmd'"
         }
     }

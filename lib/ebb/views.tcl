@@ -162,6 +162,33 @@ proc ::ebb::views_::mag_ports {} {
     return $res
 }
 
+# ebb::views_::sane_mag -- the .mag to load: the file itself, or, when a property value in its
+# << properties >> section runs over several lines (Magic reads a property as one line and stops reading
+# the file there), a copy under <build>/CELL/7_views/mag/ in which those lines are joined with spaces.
+proc ::ebb::views_::sane_mag {mag outdir} {
+    set fh [open $mag]; set text [read $fh]; close $fh
+    set lines [split $text \n]
+    set out {}; set inprops 0; set joined 0
+    foreach l $lines {
+        if {[string match "<< properties >>*" $l]} {set inprops 1; lappend out $l; continue}
+        if {$inprops && [string match "<< *" $l]} {set inprops 0}
+        if {$inprops && ![string match "string *" $l] && [llength $out]} {
+            set t [string trim $l]
+            if {$t ne ""} {lset out end "[lindex $out end] $t"}
+            set joined 1
+            continue
+        }
+        lappend out $l
+    }
+    if {!$joined} {return $mag}
+    set d [file join $outdir mag]
+    file mkdir $d
+    set copy [file join $d [file tail $mag]]
+    set fh [open $copy w]; puts -nonewline $fh [join $out \n]; close $fh
+    puts "ebb::views: warning: $mag has a property value over several lines; loading a joined copy $copy"
+    return $copy
+}
+
 # ebb::views CELL -- write the views (see the file header). Returns the list of files written.
 proc ::ebb::views {args} {
     if {[llength $args] != 1} {error "usage: ebb::views CELL"}
@@ -181,7 +208,7 @@ proc ::ebb::views {args} {
     # Load the layout. Its device subcells lie beside it.
     set oldpath [path search]
     path search [concat [list $celldir] $oldpath]
-    load $mag
+    load [::ebb::views_::sane_mag $mag $out]
     if {[cellname list self] ne $cell} {error "ebb::views: loading $mag gave cell [cellname list self]"}
     select top cell
 

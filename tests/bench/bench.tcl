@@ -24,12 +24,11 @@
 # Procedures (each returns a dict, raises an error if a measure fails or the deck does not run):
 #   bench::clk2q     cfg points              points: list of {clk_slew load}; per point a dict with
 #                                            cell_rise cell_fall rise_transition fall_transition
-#   bench::constraint cfg kind dedge dslew cslew load pushout
-#                                            kind setup|hold, dedge rise|fall (the D edge judged);
-#                                            smallest D-to-CLK (setup) or CLK-to-D (hold) time whose
-#                                            CLK-to-Q delay is at most (1+pushout) times the delay with D
-#                                            far from the edge
-#   bench::pincap    cfg pin slew            rise and fall input capacitance of pin (charge / vdd)
+#   bench::constraints cfg cases            each case: kind setup|hold, dedge rise|fall (the D edge
+#                                            judged), dslew, cslew, load, pushout; the smallest D-to-CLK
+#                                            (setup) or CLK-to-D (hold) time whose CLK-to-Q delay is at
+#                                            most (1+pushout) times the delay with D far from the edge
+#   bench::pincaps   cfg pins slew           rise and fall input capacitance of each pin (charge / vdd)
 #   bench::clock_energy cfg slew load        energy from VPWR per CLK rise and per CLK fall with D = Q
 #                                            held, leakage subtracted
 #   bench::leakage   cfg states              states: list of {clk d q}; power from VPWR per state
@@ -113,15 +112,18 @@ proc bench::header {cfg title} {
         ""] \n]
 }
 
-# bench::run -- run one deck, return dict measure -> value. Every name in want must be measured.
-proc bench::run {cfg tag deck want} {
+# bench::write_deck -- write a deck to the work folder; returns its path.
+proc bench::write_deck {cfg tag deck} {
     variable nrun
     set dir [dict get $cfg work]
     file mkdir $dir
     set f [file join $dir [format %s_%02d.sp $tag [incr nrun]]]
     set fh [open $f w]; puts $fh $deck; puts $fh ".end"; close $fh
-    set ::env(OMP_NUM_THREADS) 1
-    set rc [catch {exec ngspice -b $f 2>@1} out]
+    return $f
+}
+
+# bench::parse -- the measures printed by ngspice; every name in want must be there.
+proc bench::parse {f out want} {
     set log [file rootname $f].log
     set fh [open $log w]; puts $fh $out; close $fh
     set res [dict create]
@@ -136,6 +138,53 @@ proc bench::run {cfg tag deck want} {
         error "bench: deck $f: measures failed or missing: [lrange $missing 0 5] (log $log)"
     }
     return $res
+}
+
+# bench::run -- run one deck (one ngspice process, one thread); returns dict measure -> value.
+proc bench::run {cfg tag deck want} {
+    set f [write_deck $cfg $tag $deck]
+    set ::env(OMP_NUM_THREADS) 1
+    catch {exec ngspice -b $f 2>@1} out
+    return [parse $f $out $want]
+}
+
+# bench::run_many -- run several decks, at most two ngspice processes at a time (the machine's rule for
+# heavy jobs). decks: list of {tag deck want}. Returns the list of result dicts, in order.
+proc bench::run_many {cfg decks} {
+    variable pending
+    set ::env(OMP_NUM_THREADS) 1
+    set files {}
+    foreach d $decks {lappend files [write_deck $cfg [lindex $d 0] [lindex $d 1]]}
+    set queue [lsort -integer [lsearch -all $files *]]
+    array unset ::bench::outs
+    set running 0
+    set ::bench::done 0
+    while {[llength $queue] || $running} {
+        while {[llength $queue] && $running < 2} {
+            set i [lindex $queue 0]; set queue [lrange $queue 1 end]
+            set fh [open |[list ngspice -b [lindex $files $i] 2>@1] r]
+            fconfigure $fh -blocking 0
+            set ::bench::outs($i) ""
+            fileevent $fh readable [list bench::collect $fh $i]
+            incr running
+        }
+        vwait ::bench::done
+        incr running -1
+    }
+    set res {}
+    foreach f $files d $decks i [lsearch -all $files *] {
+        lappend res [parse $f $::bench::outs($i) [lindex $d 2]]
+    }
+    return $res
+}
+
+proc bench::collect {fh i} {
+    append ::bench::outs($i) [read $fh]
+    if {[eof $fh]} {
+        fconfigure $fh -blocking 1
+        catch {close $fh}
+        incr ::bench::done
+    }
 }
 
 # bench::clk2q -- CLK-to-Q delays and Q transitions at each {clk_slew load} point.
@@ -188,134 +237,186 @@ proc bench::clk2q {cfg points} {
     return $out
 }
 
-# bench::constraint -- setup or hold time by a parallel search. Each round puts n copies at evenly
-# spread D times (tau: D before CLK for setup, D after CLK for hold) in one deck and keeps the interval
-# where the verdict (CLK-to-Q delay at most (1+pushout) times the reference delay) turns from fail to
-# pass; the verdicts must read fail...fail pass...pass, else the search stops with an error. After the
-# last round the time is found by linear interpolation of the delay between the last failing copy and
-# the first passing one (or is the first passing time when the failing copy's Q did not move).
-# The reference delay is that of a copy whose D moves a quarter period before the edge.
-# Returns dict time refdelay resolution (s).
-proc bench::constraint {cfg kind dedge dslew cslew load pushout {lo -0.4e-9} {hi 0.6e-9} {n 12} {rounds 3}} {
-    if {$kind ni {setup hold}} {error "bench: kind must be setup or hold"}
-    if {$dedge ni {rise fall}} {error "bench: D edge must be rise or fall"}
+# bench::constraints -- setup and hold times by a parallel search.
+#   cases: list of dicts with kind (setup|hold), dedge (rise|fall: the D edge judged), dslew, cslew,
+#   load, pushout. Each case has its own decks; two decks run at a time.
+# Each round puts n copies per case at evenly spread D times tau (D before CLK for setup, D after CLK
+# for hold) and keeps the interval where the verdict (CLK-to-Q delay at most (1+pushout) times the
+# reference delay) turns from fail to pass; the verdicts must read fail...fail pass...pass, else the
+# search stops with an error. After the last round the time is found by linear interpolation of the
+# delay between the last failing copy and the first passing one (or is the first passing time when the
+# failing copy's Q did not move). The reference copy's D moves a quarter period before the edge.
+# Returns a list (one per case) of dicts time refdelay resolution (s).
+proc bench::constraints {cfg cases {lo0 -0.4e-9} {hi0 0.6e-9} {n 12} {rounds 3}} {
     set vdd [dict get $cfg vdd]
     set vin [expr {[dict get $cfg in_pct] / 100.0 * $vdd}]
     set vout [expr {[dict get $cfg out_pct] / 100.0 * $vdd}]
-    set rc [ramp $cfg $cslew]
-    set rd [ramp $cfg $dslew]
-    set per [expr {max(4e-9, 3 * ($hi - $lo) + 6 * max($rc, $rd))}]
+    set maxr 0
+    foreach c $cases {
+        if {[dict get $c kind] ni {setup hold}} {error "bench: kind must be setup or hold"}
+        if {[dict get $c dedge] ni {rise fall}} {error "bench: D edge must be rise or fall"}
+        set maxr [expr {max($maxr, [ramp $cfg [dict get $c cslew]], [ramp $cfg [dict get $c dslew]])}]
+    }
+    # Period: D may move up to max(|lo0|, |hi0|) from the edge and must keep clear of the other edges.
+    set per [expr {max(2e-9, 2 * max(abs($lo0), abs($hi0)) + 4 * $maxr + 0.4e-9)}]
     set t1 [expr {$per / 2}]
     set t2 [expr {$t1 + $per}]
     set tend [expr {$t2 + $per / 2}]
     set clk [list [list $t1 1] [list [expr {$t1 + $per / 2}] 0] [list $t2 1]]
-    # target: the value captured at t2 (setup: the new D; hold: the D held before it changes).
-    if {$kind eq "setup"} {
-        set target [expr {$dedge eq "rise" ? 1 : 0}]
-    } else {
-        set target [expr {$dedge eq "rise" ? 0 : 1}]
-    }
-    set qedge [expr {$target ? "RISE" : "FALL"}]
-    set refdelay ""
+    set lo {}; set hi {}; set out {}
+    foreach c $cases {lappend lo $lo0; lappend hi $hi0; lappend out {}}
+    set refdelay {}
     for {set round 0} {$round < $rounds} {incr round} {
-        set deck [header $cfg "$kind D $dedge, round [expr {$round + 1}]"]
-        append deck "VCLK clk 0 [pwl $cfg 0 $clk $rc]\n"
-        set taus {}
-        for {set i 0} {$i < $n} {incr i} {lappend taus [expr {$lo + ($hi - $lo) * $i / ($n - 1)}]}
-        lappend taus ref
-        set i 0
-        foreach tau $taus {
-            # t1 captures !target, so Q moves at t2 when target is captured.
-            if {$tau eq "ref"} {
-                set d [list [list [expr {$t2 - $per / 4}] $target]]
-                if {$kind eq "hold"} {set d [list [list [expr {$t1 + $per / 4}] $target]]}
-            } elseif {$kind eq "setup"} {
-                set d [list [list [expr {$t2 - $tau}] $target]]
+        set alltaus {}
+        set decks {}
+        set k 0
+        foreach c $cases {
+            set kind [dict get $c kind]; set dedge [dict get $c dedge]
+            set deck [header $cfg "$kind D $dedge, round [expr {$round + 1}]"]
+            set rc [ramp $cfg [dict get $c cslew]]
+            set rd [ramp $cfg [dict get $c dslew]]
+            # target: the value captured at t2 (setup: the new D; hold: the D held before it changes).
+            if {$kind eq "setup"} {
+                set target [expr {$dedge eq "rise" ? 1 : 0}]
             } else {
-                set d [list [list [expr {$t1 + $per / 4}] $target] [list [expr {$t2 + $tau}] [expr {!$target}]]]
+                set target [expr {$dedge eq "rise" ? 0 : 1}]
             }
-            append deck "VD$i d$i 0 [pwl $cfg [expr {!$target}] $d $rd]\n"
-            append deck "VP$i vdd$i 0 [fmt $vdd]\n"
-            append deck "[inst $cfg $i [dict create CLK clk D d$i VGND 0 VNB 0 VPB vdd$i VPWR vdd$i Q q$i]]\n"
-            append deck "CL$i q$i 0 [fmt $load]\n"
-            set ta [fmt [expr {$t2 - $per / 4}]]
-            append deck ".meas tran dq$i TRIG v(clk) VAL=[fmt $vin] TD=$ta RISE=1 TARG v(q$i) VAL=[fmt $vout] TD=$ta $qedge=1\n"
-            incr i
+            set qedge [expr {$target ? "RISE" : "FALL"}]
+            append deck "VCLK clk 0 [pwl $cfg 0 $clk $rc]\n"
+            set taus {}
+            set l [lindex $lo $k]; set h [lindex $hi $k]
+            for {set i 0} {$i < $n} {incr i} {lappend taus [expr {$l + ($h - $l) * $i / ($n - 1)}]}
+            lappend taus ref
+            lappend alltaus $taus
+            set i 0
+            foreach tau $taus {
+                # t1 captures !target, so Q moves at t2 when target is captured.
+                if {$tau eq "ref"} {
+                    set d [list [list [expr {$t2 - $per / 4}] $target]]
+                    if {$kind eq "hold"} {set d [list [list [expr {$t1 + $per / 4}] $target]]}
+                } elseif {$kind eq "setup"} {
+                    set d [list [list [expr {$t2 - $tau}] $target]]
+                } else {
+                    set d [list [list [expr {$t1 + $per / 4}] $target] [list [expr {$t2 + $tau}] [expr {!$target}]]]
+                }
+                append deck "VD$i d$i 0 [pwl $cfg [expr {!$target}] $d $rd]\n"
+                append deck "VP$i vdd$i 0 [fmt $vdd]\n"
+                append deck "[inst $cfg $i [dict create CLK clk D d$i VGND 0 VNB 0 VPB vdd$i VPWR vdd$i Q q$i]]\n"
+                append deck "CL$i q$i 0 [fmt [dict get $c load]]\n"
+                set ta [fmt [expr {$t2 - $per / 4}]]
+                append deck ".meas tran dq$i TRIG v(clk) VAL=[fmt $vin] TD=$ta RISE=1 TARG v(q$i) VAL=[fmt $vout] TD=$ta $qedge=1\n"
+                incr i
+            }
+            append deck ".tran 10p [fmt $tend]\n"
+            lappend decks [list $kind $deck {}]
+            incr k
         }
-        append deck ".tran 5p [fmt $tend]\n"
-        set res [run $cfg $kind $deck {}]
-        if {![dict exists $res dq$n] || [dict get $res dq$n] <= 0} {
-            error "bench: $kind D $dedge: the reference copy gave no delay"
+        set results [run_many $cfg $decks]
+        set k 0
+        foreach c $cases taus $alltaus res $results {
+            set what "[dict get $c kind] D [dict get $c dedge]"
+            if {![dict exists $res dq$n] || [dict get $res dq$n] <= 0} {
+                error "bench: $what: the reference copy gave no delay"
+            }
+            set ref [dict get $res dq$n]
+            if {$round == 0} {lappend refdelay $ref}
+            set lim [expr {(1 + [dict get $c pushout]) * $ref}]
+            set verdicts {}
+            for {set i 0} {$i < $n} {incr i} {
+                lappend verdicts [expr {[dict exists $res dq$i] && [dict get $res dq$i] <= $lim}]
+            }
+            set first [lsearch $verdicts 1]
+            if {$first < 0} {error "bench: $what: no time in \[[lindex $lo $k], [lindex $hi $k]\] s passes ($verdicts)"}
+            if {$first == 0} {error "bench: $what: every time in \[[lindex $lo $k], [lindex $hi $k]\] s passes"}
+            if {[lsearch [lrange $verdicts $first end] 0] >= 0} {
+                error "bench: $what: verdicts not monotonic over the D time: $verdicts"
+            }
+            set tf [lindex $taus [expr {$first - 1}]]
+            set tp [lindex $taus $first]
+            set step [expr {$tp - $tf}]
+            if {$round < $rounds - 1} {
+                # Next round: the interval, widened by a fifth of a step on each side (a copy's delay
+                # moves a little with the deck's time grid).
+                lset lo $k [expr {$tf - $step / 5}]
+                lset hi $k [expr {$tp + $step / 5}]
+            } else {
+                set dp [dict get $res dq$first]
+                set kf [expr {$first - 1}]
+                if {[dict exists $res dq$kf]} {
+                    set df [dict get $res dq$kf]
+                    set time [expr {$tf + ($tp - $tf) * ($df - $lim) / ($df - $dp)}]
+                } else {
+                    set time $tp
+                }
+                lset out $k [dict create time $time refdelay [lindex $refdelay $k] resolution $step]
+            }
+            incr k
         }
-        set ref [dict get $res dq$n]
-        if {$refdelay eq ""} {set refdelay $ref}
-        set lim [expr {(1 + $pushout) * $ref}]
-        set verdicts {}
-        for {set i 0} {$i < $n} {incr i} {
-            lappend verdicts [expr {[dict exists $res dq$i] && [dict get $res dq$i] <= $lim}]
-        }
-        set first [lsearch $verdicts 1]
-        if {$first < 0} {error "bench: $kind D $dedge: no time in \[$lo, $hi\] s passes ($verdicts)"}
-        if {$first == 0} {error "bench: $kind D $dedge: every time in \[$lo, $hi\] s passes"}
-        if {[lsearch [lrange $verdicts $first end] 0] >= 0} {
-            error "bench: $kind D $dedge: verdicts not monotonic over the D time: $verdicts"
-        }
-        set tf [lindex $taus [expr {$first - 1}]]
-        set tp [lindex $taus $first]
-        set step [expr {$tp - $tf}]
-        if {$round < $rounds - 1} {
-            # Next round: the interval, widened by a fifth of a step on each side (the delays of a
-            # copy move a little with the deck's time grid).
-            set lo [expr {$tf - $step / 5}]
-            set hi [expr {$tp + $step / 5}]
-            continue
-        }
-        set dp [dict get $res dq$first]
-        if {[dict exists $res dq[expr {$first - 1}]]} {
-            set df [dict get $res dq[expr {$first - 1}]]
-            # delay falls from df (> lim) at tf to dp (<= lim) at tp.
-            set time [expr {$tf + ($tp - $tf) * ($df - $lim) / ($df - $dp)}]
-        } else {
-            set time $tp
-        }
-        return [dict create time $time refdelay $refdelay resolution $step]
     }
+    return $out
 }
 
-# bench::pincap -- input capacitance of a pin: charge from its source over a rising and a falling
-# ramp divided by vdd. CLK is measured with D low; D with CLK low (the master latch open).
-proc bench::pincap {cfg pin slew} {
+# bench::pincaps -- input capacitance of each pin: charge from its source over a rising and a falling
+# ramp divided by vdd. CLK is measured with D low and with D high (rise_d0 ... fall_d1; rise and fall
+# are the larger of the two); D with CLK low (the master latch open). Returns dict pin -> dict (F).
+proc bench::pincaps {cfg pins slew} {
     set vdd [dict get $cfg vdd]
     set r [ramp $cfg $slew]
     set per [expr {max(4e-9, 6 * $r)}]
     set t1 [expr {$per / 2}]
     set t2 [expr {$t1 + $per / 2}]
     set tend [expr {$t2 + $per / 2}]
-    set deck [header $cfg "pin capacitance $pin"]
-    set w [list [list $t1 1] [list $t2 0]]
-    append deck "VP vdd 0 [fmt $vdd]\n"
-    if {$pin eq "CLK"} {
-        append deck "VIN clk 0 [pwl $cfg 0 $w $r]\nVD d 0 0\n"
-    } elseif {$pin eq "D"} {
-        append deck "VIN d 0 [pwl $cfg 0 $w $r]\nVCLK clk 0 0\n"
-    } else {
-        error "bench: pincap of pin $pin is not known"
+    set decks {}
+    set runs {}
+    foreach pin $pins {
+        if {$pin eq "CLK"} {lappend runs {CLK 0} {CLK 1}} else {lappend runs [list $pin 0]}
     }
-    append deck "[inst $cfg 0 [dict create CLK clk D d VGND 0 VNB 0 VPB vdd VPWR vdd Q q]]\n"
-    append deck "CL q 0 1f\n"
-    set a [fmt [expr {$t1 - $per / 4}]]; set b [fmt [expr {$t1 + $per / 4}]]
-    set c [fmt [expr {$t2 + $per / 4}]]
-    append deck ".meas tran qr INTEG i(VIN) FROM=$a TO=$b\n"
-    append deck ".meas tran qf INTEG i(VIN) FROM=$b TO=$c\n"
-    append deck ".tran 5p [fmt $tend]\n"
-    set res [run $cfg pincap $deck {qr qf}]
-    # A source's current is positive into its + terminal: charging the pin gives a negative integral.
-    return [dict create rise [expr {-[dict get $res qr] / $vdd}] fall [expr {[dict get $res qf] / $vdd}]]
+    foreach run $runs {
+        lassign $run pin dv
+        set deck [header $cfg "pin capacitance $pin"]
+        set w [list [list $t1 1] [list $t2 0]]
+        append deck "VP vdd 0 [fmt $vdd]\n"
+        if {$pin eq "CLK"} {
+            append deck "VIN clk 0 [pwl $cfg 0 $w $r]\nVD d 0 [fmt [expr {$dv * $vdd}]]\n"
+        } elseif {$pin eq "D"} {
+            append deck "VIN d 0 [pwl $cfg 0 $w $r]\nVCLK clk 0 0\n"
+        } else {
+            error "bench: pincap of pin $pin is not known"
+        }
+        append deck "[inst $cfg 0 [dict create CLK clk D d VGND 0 VNB 0 VPB vdd VPWR vdd Q q]]\n"
+        append deck "CL q 0 1f\n"
+        set a [fmt [expr {$t1 - $per / 4}]]; set b [fmt [expr {$t1 + $per / 4}]]
+        set c [fmt [expr {$t2 + $per / 4}]]
+        append deck ".meas tran qr INTEG i(VIN) FROM=$a TO=$b\n"
+        append deck ".meas tran qf INTEG i(VIN) FROM=$b TO=$c\n"
+        append deck ".tran 5p [fmt $tend]\n"
+        lappend decks [list pincap $deck {qr qf}]
+    }
+    set out [dict create]
+    foreach run $runs res [run_many $cfg $decks] {
+        lassign $run pin dv
+        # A source's current is positive into its + terminal: charging the pin gives a negative integral.
+        set cr [expr {-[dict get $res qr] / $vdd}]
+        set cf [expr {[dict get $res qf] / $vdd}]
+        if {$pin eq "CLK"} {
+            dict set out $pin rise_d$dv $cr
+            dict set out $pin fall_d$dv $cf
+        } else {
+            dict set out $pin rise $cr
+            dict set out $pin fall $cf
+        }
+    }
+    if {[dict exists $out CLK]} {
+        set c [dict get $out CLK]
+        dict set out CLK rise [expr {max([dict get $c rise_d0], [dict get $c rise_d1])}]
+        dict set out CLK fall [expr {max([dict get $c fall_d0], [dict get $c fall_d1])}]
+    }
+    return $out
 }
 
 # bench::clock_energy -- energy from VPWR per CLK rise and per CLK fall, D = Q held (no output change),
 # with the leakage power times the window subtracted. Both D = Q = 0 and D = Q = 1 are simulated; the
-# result holds each and their mean.
+# result holds each (rise0 fall0 rise1 fall1) and the larger of the two (rise fall).
 proc bench::clock_energy {cfg slew load} {
     set vdd [dict get $cfg vdd]
     set r [ramp $cfg $slew]
@@ -356,8 +457,8 @@ proc bench::clock_energy {cfg slew load} {
         dict set out rise$i $er
         dict set out fall$i $ef
     }
-    dict set out rise [expr {([dict get $out rise0] + [dict get $out rise1]) / 2}]
-    dict set out fall [expr {([dict get $out fall0] + [dict get $out fall1]) / 2}]
+    dict set out rise [expr {max([dict get $out rise0], [dict get $out rise1])}]
+    dict set out fall [expr {max([dict get $out fall0], [dict get $out fall1])}]
     return $out
 }
 

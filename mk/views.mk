@@ -1,0 +1,37 @@
+# views.mk -- part `views`: the views of each cell (step 7) and their checks (step 8, sign-off gate 5).
+#   make views       flow/7_views.tcl (Magic, ebb::views): BUILD/CELL/7_views/{CELL.lef, ebb_site.lef,
+#                    CELL.cdl}; it fails when the Liberty files or the Verilog model of part `char`
+#                    (BUILD/CELL/7_views/CELL__<corner>.lib, CELL.v, made by `make char`) are missing.
+#   make viewcheck   flow/8_viewcheck.tcl: committed views/ against the regenerated ones, LEF pins against
+#                    the layout's pin shapes, the independent bench (tests/bench/) on the RC netlist against
+#                    the committed Liberty; verdict in BUILD/CELL/8_viewcheck/verdict.txt.
+#   make report      reports/CELL.md from the committed Liberty and the kit's (flow/8_report.tcl).
+# for every cell of CELLS.
+
+VIEWS_SRC := $(ROOT)/lib/ebb/views.tcl $(ROOT)/flow/7_views.tcl $(ROOT)/mk/views.mk
+VIEWCHECK_SRC := $(ROOT)/flow/8_viewcheck.tcl $(ROOT)/flow/8_viewcheck_pins.py $(ROOT)/checks/viewcheck.tcl \
+                 $(ROOT)/tests/bench/bench.tcl $(ROOT)/mk/views.mk
+VIEWS_CORNERS := tt_025C_1v80 ss_100C_1v60
+
+.PHONY: views viewcheck report
+all: views viewcheck
+
+define views_rule
+$(BUILD)/$(1)/7_views/$(1).lef: $(BUILD)/$(1)/1_cell/$(1).gds $(BUILD)/$(1)/6_char/char.done $(ROOT)/cells/$(1).spice $(VIEWS_SRC)
+	@mkdir -p $(BUILD)/$(1)/7_views
+	CELL=$(1) EBB_BUILD=$(BUILD) $(MAGIC) $(ROOT)/flow/7_views.tcl </dev/null > $(BUILD)/$(1)/7_views/7_views.log 2>&1 \
+	  || { cat $(BUILD)/$(1)/7_views/7_views.log; rm -f $$@; exit 1; }
+	@test -s $$@ || { echo "7_views: $$@ was not written"; exit 1; }
+
+$(BUILD)/$(1)/8_viewcheck/verdict.txt: $(BUILD)/$(1)/7_views/$(1).lef $(BUILD)/$(1)/4_rc/$(1).rc.spice \
+    $(wildcard $(ROOT)/views/$(1).* $(ROOT)/views/$(1)__*.lib $(ROOT)/views/ebb_site.lef) $(VIEWCHECK_SRC)
+	@rm -f $$@
+	EBB_BUILD=$(BUILD) tclsh $(ROOT)/flow/8_viewcheck.tcl $(1) || { rm -f $$@; exit 1; }
+endef
+$(foreach c,$(CELLS),$(eval $(call views_rule,$(c))))
+
+views: $(foreach c,$(CELLS),$(BUILD)/$(c)/7_views/$(c).lef)
+viewcheck: $(foreach c,$(CELLS),$(BUILD)/$(c)/8_viewcheck/verdict.txt)
+
+report:
+	$(foreach c,$(CELLS),EBB_BUILD=$(BUILD) tclsh $(ROOT)/flow/8_report.tcl $(c) -out $(ROOT)/reports/$(c).md &&) true
