@@ -154,7 +154,8 @@ proc ebb::cell_::_draw {family p} {
     set iw [ebb::t::iu $W]
     set bands {}
     foreach {lay ys} [list NSDM [list $::ebb::t::nsdm_y [list [expr {$H - 1.015}] [expr {$H + 0.19}]]] \
-                          PSDM [list $::ebb::t::psdm_y] HVTP [list $::ebb::t::hvtp_y]] {
+                          PSDM [list $::ebb::t::psdm_y] HVTP [list $::ebb::t::hvtp_y] \
+                          NPC [list $::ebb::t::npc_y [list [expr {$H - [lindex $::ebb::t::npc_y 1]}] [expr {$H - [lindex $::ebb::t::npc_y 0]}]]]] {
         set v {}
         foreach y $ys {lappend v 0 [ebb::t::iu [lindex $y 0]] $iw [ebb::t::iu [lindex $y 1]]}
         property MASKHINTS_$lay [join $v " "]

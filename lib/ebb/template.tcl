@@ -50,6 +50,10 @@ namespace eval ebb::t {
     variable nsdm_y  {-0.19 1.015}
     variable psdm_y  {1.355 4.085}
     variable hvtp_y  {1.25 4.19}
+    # npc band holding every gate contact, run to the cell edges as the kit's cells run
+    # theirs, so that a neighbour's npc never lands within npc.2's 0.27 um of ours.
+    # It keeps 0.09 um from the nearest gates (ndiff top 0.71, pdiff bottom 1.805).
+    variable npc_y   {0.80 1.715}
 }
 
 # ebb::t::iu -- um to Magic internal units (0.005 um with the sky130A magscale).
