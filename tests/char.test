@@ -170,7 +170,9 @@ test char-extreme-2.3 {Verilog values: CLK-to-Q rise and fall at the first slew,
 } -result {0.3300000 0.3100000 0.0100000 0.0030000}
 test char-extreme-2.4 {Liberty writer: max_transition and max_capacitance are the greatest index values} -body {
     set t [readfile [file join [::ebbtest::tmpdir] mini.lib]]
-    list [regexp -all {max_capacitance : 0\.0200000;} $t] [regexp -all {max_transition : 0\.5000000;} $t]
+    # CLK and D carry max_transition (greatest CLK slew, greatest D slew), Q carries max_capacitance
+    list [regexp -all {max_capacitance : 0\.0200000;} $t] [regexp -all {max_transition : 0\.5000000;} $t] \
+         [regexp -all -line {^\s+max_transition :} $t]
 } -setup {
     # a minimal corner dict with made-up figures (2 slews x 2 loads, 1 x 1 constraints)
     set d [dict create cell dff_1 corner tt opcond tt_025C_1v80 vdd 1.8 temp 25 process 1.0 model tt \
@@ -183,7 +185,7 @@ test char-extreme-2.4 {Liberty writer: max_transition and max_capacitance are th
         rise_transition {{0.03 0.15} {0.05 0.16}} fall_transition {{0.02 0.1} {0.04 0.11}} \
         setup_rise {{0.1}} setup_fall {{0.08}} hold_rise {{-0.02}} hold_fall {{0.01}}]
     ebb::lib_::write_liberty $d [file join [::ebbtest::tmpdir] mini.lib]
-} -result {1 3}
+} -result {1 2 2}
 test char-extreme-2.5 {Liberty writer: an index that is not increasing is an error} -body {
     dict set d config load {0.02 0.0005}
     ebb::lib_::write_liberty $d [file join [::ebbtest::tmpdir] mini2.lib]

@@ -679,7 +679,7 @@ proc ebb::sim_::read_dict {file} {
 
 proc ebb::sim {cell args} {
     set root $::ebb::sim_::root
-    set opts [dict create -corners {tt ss} -netlist "" -build [file join $root build] -jobs 2 -width "" -config {}]
+    set opts [dict create -corners {tt ss} -netlist "" -build [file join $root build] -jobs 2 -width "" -config {} -reuse 0]
     if {[llength $args] % 2} {error "ebb::sim: options come in pairs: $args"}
     foreach {k v} $args {
         if {![dict exists $opts $k]} {error "ebb::sim: unknown option $k (known: [dict keys $opts])"}
@@ -712,6 +712,15 @@ proc ebb::sim {cell args} {
     }
     set chardir [file join $build $cell 6_char]
     file mkdir $chardir
+    if {[dict get $opts -reuse]} {
+        # views only, from the corner dicts of an earlier run (they must exist)
+        return [::ebb::sim_::write_views $cell $corners $build $width]
+    }
+    # A run that fails leaves no view of an earlier run behind.
+    foreach c $corners {
+        file delete [file join $build $cell 7_views ${cell}__[dict get $::ebb::sim_::corners $c opcond].lib]
+    }
+    file delete [file join $build $cell 7_views $cell.v]
     # Workers: one tclsh per corner, at most $jobs at once.
     set tclsh [auto_execok tclsh]
     if {$tclsh eq ""} {error "ebb::sim: tclsh not found"}
@@ -739,12 +748,19 @@ proc ebb::sim {cell args} {
         }
     }
     if {[llength $failed]} {error "ebb::sim: characterisation failed for corner(s) $failed"}
-    # Views from the dicts.
+    return [::ebb::sim_::write_views $cell $corners $build $width]
+}
+
+# ebb::sim_::write_views -- Liberty per corner from BUILD/CELL/6_char/<corner>.dict, checked after
+#   writing, and the Verilog model from the tt Liberty; returns {corner libfile ...}.
+proc ebb::sim_::write_views {cell corners build width} {
+    set chardir [file join $build $cell 6_char]
     set viewdir [file join $build $cell 7_views]
     file mkdir $viewdir
     set libs {}
     foreach c $corners {
-        set d [::ebb::sim_::read_dict [file join $chardir $c.dict]]
+        set d [read_dict [file join $chardir $c.dict]]
+        if {[dict get $d corner] ne $c || [dict get $d cell] ne $cell} {error "ebb::sim: [file join $chardir $c.dict] is not $cell at $c"}
         dict set d area [expr {$width * 5.44}]
         dict set d width $width
         set lib [file join $viewdir [::ebb::lib_::lib_file_name $cell $d]]
