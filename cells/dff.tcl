@@ -20,8 +20,8 @@ dict set r ports {CLK D VGND VNB VPB VPWR Q}
 dict set r drives {1}
 dict set r width 7.36
 # size groups and default widths (um), as in cells/dff_1.spice.  The template allows nfets
-# of 0.36-0.42 um and pfets of 0.42-0.64 um (0.595 um in ta columns); mp_clk sits below the limit so that a 1 %
-# change of the clock inverter's width can be drawn on the 0.005 um grid both ways.
+# of 0.36-0.42 um and pfets of 0.42-0.64 um (0.59 um in ta columns), in gencell's 0.01 um
+# steps.  mp_clk sits below the limit so that the clock inverter can be drawn wider.
 dict set r sizes {
     mn_clk 0.42 mp_clk 0.60  mn_in 0.42 mp_in 0.59  mn_m 0.42 mp_m 0.64
     mn_fb 0.36  mp_fb 0.42   mn_s 0.42  mp_s 0.59   mn_s2 0.42 mp_s2 0.42

@@ -80,12 +80,14 @@ proc ebb::cell_::_check {family params} {
                 error "ebb::cell: -w $g $v: pfet W above the template's $lim um limit for this group"
             }
         }
-        if {abs($v / 0.005 - round($v / 0.005)) > 1e-6} {
-            error "ebb::cell: -w $g $v: width is not on the 0.005 um grid"
+        # magic::gencell draws W in 0.01 um steps: refuse what it would round
+        if {abs($v / 0.01 - round($v / 0.01)) > 1e-6} {
+            error "ebb::cell: -w $g $v: width is not a multiple of 0.01 um (gencell's step)"
         }
         dict set sizes $g $v
     }
-    dict set p sizes $sizes
+    # one line, canonical: the sizes go into .mag properties, where a newline breaks the file
+    dict set p sizes [list {*}$sizes]
     return $p
 }
 

@@ -31,7 +31,7 @@ namespace eval ebb::t {
     variable wp_max 0.64      ;# widest pfet the template's channel allows
     # widest pfet in a ta column: its gate contact (licon top at 1.615) must stay 0.235 um
     # from the pfet diffusion (Magic's licon.9 + psdm.5a), so the diffusion starts at 1.85
-    variable wp_max_ta 0.595
+    variable wp_max_ta 0.59
     variable L      0.15
     # met1 tracks (centre y, bottom half)
     variable track  {t0 0.52 t1 0.985 t2 1.53 t3 2.20}
