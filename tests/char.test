@@ -220,6 +220,9 @@ test char-liberty-1.6 {a missing Liberty file is an error} -body {
 test char-liberty-2.1 {sanity: a delay that decreases with load is a problem} -body {
     ebb::lib_::check_file [toyvariant nonmono.lib {"0.3000000, 0.3300000, 0.4500000"} {"0.3000000, 0.2900000, 0.4500000"}]
 } -returnCodes error -match glob -result {*cell_rise: row*decreases with load*}
+test char-liberty-2.8 {sanity: equal neighbouring delays (flat in load, just inside) pass} -body {
+    ebb::lib_::check_file [toyvariant flat.lib {"0.3000000, 0.3300000, 0.4500000"} {"0.3000000, 0.3000000, 0.4500000"}]
+} -result dff_1
 test char-liberty-2.2 {sanity: a negative delay is a problem} -body {
     ebb::lib_::check_file [toyvariant negdel.lib {"0.2800000, 0.3100000, 0.4000000"} {"-0.2800000, 0.3100000, 0.4000000"}]
 } -returnCodes error -match glob -result {*cell_fall: value -0.2800000 is not positive*}
@@ -375,6 +378,9 @@ test char-args-1.1 {a missing netlist is an error naming it, and no corner dict 
 test char-args-1.2 {a netlist whose .subckt ports are in another order is refused} -body {
     ebb::sim dff_1 -netlist [file join $cases badports.spice] -build [file join [::ebbtest::tmpdir] bp] -width 7.36
 } -returnCodes error -match glob -result {*ports 'D CLK VGND VNB VPB VPWR Q', expected 'CLK D VGND VNB VPB VPWR Q'*}
+test char-args-1.8 {an empty netlist file is refused} -body {
+    ebb::sim dff_1 -netlist [writefile [file join [::ebbtest::tmpdir] empty.spice] ""] -build [file join [::ebbtest::tmpdir] en] -width 7.36
+} -returnCodes error -match glob -result {*has no .subckt dff_1*}
 test char-args-1.3 {an unknown corner is an error naming it} -body {
     ebb::sim dff_1 -corners {tt nokit} -netlist [file join $root cells dff_1.spice] -width 7.36
 } -returnCodes error -match glob -result {*unknown corner 'nokit'*}
@@ -423,18 +429,20 @@ test char-run-1.1 {tiny characterisation at tt on the schematic: dict complete, 
     list $missing [ebb::lib_::check_file $lib] [lindex [sta_read $lib] 0] [file exists [file join $b dff_1 7_views dff_1.v]] \
         [dict size [dict get $d leakage]]
 } -result {{} dff_1 1 1 8}
-test char-run-1.2 {tt and ss where only ss fails (planted fault in a copy): the run fails naming ss alone, no Liberty} -body {
-    set copy [::ebbtest::copy_tree tests/faults/char-ss-nokit.patch]
-    set b [file join $copy build]
-    set scr [writefile [file join $copy run.tcl] [format {
-        source %s
-        source %s
-        if {[catch {ebb::sim dff_1 -corners {tt ss} -netlist %s -build %s -width 7.36 -config {%s}} m]} {puts "ERR: $m"; exit 1}
-        exit 0
-    } [file join $copy lib ebb sim.tcl] [file join $copy lib ebb liberty.tcl] [file join $root cells dff_1.spice] $b $tiny]]
-    lassign [::ebbtest::run tclsh $scr] rc out
-    list $rc [regexp -line {^ERR: .*failed for corner\(s\) ss$} $out] [file exists [file join $b dff_1 6_char tt.dict]] \
-        [file exists [file join $b dff_1 6_char ss.dict]] [llength [glob -nocomplain [file join $b dff_1 7_views *.lib]]]
-} -result {1 1 1 0 0}
+foreach {n bad good} {1.2 ss tt 1.3 tt ss} {
+    test char-run-$n "tt and ss where only $bad fails (planted fault in a copy): the run fails naming $bad alone, no Liberty" -body {
+        set copy [::ebbtest::copy_tree tests/faults/char-$bad-nokit.patch]
+        set b [file join $copy build]
+        set scr [writefile [file join $copy run.tcl] [format {
+            source %s
+            source %s
+            if {[catch {ebb::sim dff_1 -corners {tt ss} -netlist %s -build %s -width 7.36 -config {%s}} m]} {puts "ERR: $m"; exit 1}
+            exit 0
+        } [file join $copy lib ebb sim.tcl] [file join $copy lib ebb liberty.tcl] [file join $root cells dff_1.spice] $b $tiny]]
+        lassign [::ebbtest::run tclsh $scr] rc out
+        list $rc [regexp -line "^ERR: .*failed for corner\\(s\\) $bad\$" $out] [file exists [file join $b dff_1 6_char $good.dict]] \
+            [file exists [file join $b dff_1 6_char $bad.dict]] [llength [glob -nocomplain [file join $b dff_1 7_views *.lib]]]
+    } -result {1 1 1 0 0}
+}
 
 cleanupTests

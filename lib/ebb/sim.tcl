@@ -679,7 +679,14 @@ proc ebb::sim_::read_dict {file} {
 
 proc ebb::sim {cell args} {
     set root $::ebb::sim_::root
-    set opts [dict create -corners {tt ss} -netlist "" -build [file join $root build] -jobs 2 -width "" -config {} -reuse 0]
+    # default build folder: the package's (ebb.tcl, which honours EBB_BUILD), else EBB_BUILD, else ROOT/build
+    set build [file join $root build]
+    if {[info exists ::ebb::build]} {
+        set build $::ebb::build
+    } elseif {[info exists ::env(EBB_BUILD)] && $::env(EBB_BUILD) ne ""} {
+        set build $::env(EBB_BUILD)
+    }
+    set opts [dict create -corners {tt ss} -netlist "" -build $build -jobs 2 -width "" -config {} -reuse 0]
     if {[llength $args] % 2} {error "ebb::sim: options come in pairs: $args"}
     foreach {k v} $args {
         if {![dict exists $opts $k]} {error "ebb::sim: unknown option $k (known: [dict keys $opts])"}
