@@ -21,7 +21,7 @@ module dff_1 (CLK, D, Q
     reg Q;
     always @(posedge CLK) Q <= D;
     specify
-        (posedge CLK => (Q : D)) = (0.445, 0.389);
-        $setuphold(posedge CLK, D, 0.155, 0.010);
+        (posedge CLK => (Q : D)) = (0.443, 0.413);
+        $setuphold(posedge CLK, D, 0.174, -0.007);
     endspecify
 endmodule

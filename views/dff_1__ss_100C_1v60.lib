@@ -80,37 +80,37 @@ library ("ebb_scan__ss_100C_1v60") {
 
     cell ("dff_1") {
         area : 40.0384000;
-        cell_leakage_power : 0.0491781;
+        cell_leakage_power : 0.0490279;
         leakage_power () {
-            value : 0.0452233;
+            value : 0.0452240;
             when : "CLK&!D&!Q";
         }
         leakage_power () {
-            value : 0.0522845;
+            value : 0.0522832;
             when : "CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.0531292;
+            value : 0.0530309;
             when : "!CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.0452343;
+            value : 0.0452260;
             when : "!CLK&!D&!Q";
         }
         leakage_power () {
-            value : 0.0458492;
+            value : 0.0456537;
             when : "CLK&D&Q";
         }
         leakage_power () {
-            value : 0.0534073;
+            value : 0.0530051;
             when : "CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.0525577;
+            value : 0.0522616;
             when : "!CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.0457392;
+            value : 0.0455389;
             when : "!CLK&D&Q";
         }
         ff ("IQ","IQ_N") {
@@ -149,18 +149,18 @@ library ("ebb_scan__ss_100C_1v60") {
             internal_power () {
                 rise_power ("ebb_pwr_in_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
-                    values("0.0222963, 0.0221266, 0.0220483");
+                    values("0.0221723, 0.0220032, 0.0219201");
                 }
                 fall_power ("ebb_pwr_in_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
-                    values("0.0226952, 0.0224269, 0.0214856");
+                    values("0.0225739, 0.0223016, 0.0213600");
                 }
             }
         }
         pin ("D") {
-            capacitance : 0.0018905;
-            rise_capacitance : 0.0019463;
-            fall_capacitance : 0.0018348;
+            capacitance : 0.0018301;
+            rise_capacitance : 0.0018947;
+            fall_capacitance : 0.0017656;
             clock : "false";
             direction : "input";
             max_transition : 0.5000000;
@@ -173,14 +173,14 @@ library ("ebb_scan__ss_100C_1v60") {
                 rise_constraint ("ebb_con_2_2") {
                     index_1("0.0100000, 0.5000000");
                     index_2("0.0100000, 0.5000000");
-                    values("0.0859863, 0.2664551", \
-                           "-0.0632080, 0.1080322");
+                    values("0.0849609, 0.2654297", \
+                           "-0.0647461, 0.1070068");
                 }
                 fall_constraint ("ebb_con_2_2") {
                     index_1("0.0100000, 0.5000000");
                     index_2("0.0100000, 0.5000000");
-                    values("0.2408203, 0.4433350", \
-                           "0.0167725, 0.2192871");
+                    values("0.2736328, 0.4730713", \
+                           "0.0506104, 0.2500488");
                 }
             }
             timing () {
@@ -190,14 +190,14 @@ library ("ebb_scan__ss_100C_1v60") {
                 rise_constraint ("ebb_con_2_2") {
                     index_1("0.0100000, 0.5000000");
                     index_2("0.0100000, 0.5000000");
-                    values("-0.0512695, -0.2158203", \
-                           "0.0937500, -0.0620117");
+                    values("-0.0512695, -0.2167969", \
+                           "0.0942383, -0.0629883");
                 }
                 fall_constraint ("ebb_con_2_2") {
                     index_1("0.0100000, 0.5000000");
                     index_2("0.0100000, 0.5000000");
-                    values("0.0346680, -0.1660156", \
-                           "0.2314453, 0.0278320");
+                    values("0.0078125, -0.1909180", \
+                           "0.2031250, 0.0024414");
                 }
             }
         }
@@ -213,16 +213,16 @@ library ("ebb_scan__ss_100C_1v60") {
                 rise_power ("ebb_pwr_out_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0541497, 0.0580391, 0.0840673", \
-                           "0.0539853, 0.0578747, 0.0838919", \
-                           "0.0539314, 0.0578208, 0.0837602");
+                    values("0.0541124, 0.0580032, 0.0840324", \
+                           "0.0539488, 0.0578394, 0.0838579", \
+                           "0.0538906, 0.0577812, 0.0837231");
                 }
                 fall_power ("ebb_pwr_out_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0550460, 0.0514381, 0.0259530", \
-                           "0.0555712, 0.0519633, 0.0264782", \
-                           "0.0549138, 0.0513044, 0.0258185");
+                    values("0.0543880, 0.0507646, 0.0252792", \
+                           "0.0549130, 0.0512894, 0.0258040", \
+                           "0.0542500, 0.0506252, 0.0251388");
                 }
             }
             timing () {
@@ -232,30 +232,30 @@ library ("ebb_scan__ss_100C_1v60") {
                 cell_rise ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.6551141, 0.7275710, 1.1079470", \
-                           "0.7032583, 0.7757153, 1.1560942", \
-                           "0.9065523, 0.9790074, 1.3596621");
+                    values("0.6517912, 0.7241527, 1.1044532", \
+                           "0.6999226, 0.7722841, 1.1525865", \
+                           "0.9028789, 0.9752376, 1.3558188");
                 }
                 cell_fall ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.5521716, 0.6293167, 0.8846708", \
-                           "0.6010235, 0.6781611, 0.9335113", \
-                           "0.8031172, 0.8802414, 1.1356129");
+                    values("0.5885824, 0.6704059, 0.9351269", \
+                           "0.6374359, 0.7192552, 0.9839665", \
+                           "0.8389681, 0.9207787, 1.1855172");
                 }
                 rise_transition ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0698338, 0.1435734, 0.6264737", \
-                           "0.0698361, 0.1435720, 0.6264744", \
-                           "0.0698201, 0.1436816, 0.6265745");
+                    values("0.0696816, 0.1434383, 0.6264386", \
+                           "0.0696729, 0.1434424, 0.6264384", \
+                           "0.0696770, 0.1435458, 0.6265401");
                 }
                 fall_transition ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0864873, 0.1377043, 0.3499972", \
-                           "0.0864851, 0.1377043, 0.3499966", \
-                           "0.0864821, 0.1377373, 0.3500176");
+                    values("0.0935071, 0.1463384, 0.3595059", \
+                           "0.0935045, 0.1463372, 0.3595031", \
+                           "0.0935026, 0.1463731, 0.3595287");
                 }
             }
         }

@@ -80,37 +80,37 @@ library ("ebb_scan__tt_025C_1v80") {
 
     cell ("dff_1") {
         area : 40.0384000;
-        cell_leakage_power : 0.0444396;
+        cell_leakage_power : 0.0445481;
         leakage_power () {
-            value : 0.0412106;
+            value : 0.0411999;
             when : "CLK&!D&!Q";
         }
         leakage_power () {
-            value : 0.0460066;
+            value : 0.0460251;
             when : "CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.0464616;
+            value : 0.0464247;
             when : "!CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.0414034;
+            value : 0.0414004;
             when : "!CLK&!D&!Q";
         }
         leakage_power () {
-            value : 0.0454679;
+            value : 0.0454183;
             when : "CLK&D&Q";
         }
         leakage_power () {
-            value : 0.0475859;
+            value : 0.0475657;
             when : "CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.0417886;
+            value : 0.0428078;
             when : "!CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.0455921;
+            value : 0.0455429;
             when : "!CLK&D&Q";
         }
         ff ("IQ","IQ_N") {
@@ -138,7 +138,7 @@ library ("ebb_scan__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("CLK") {
-            capacitance : 0.0018671;
+            capacitance : 0.0018670;
             rise_capacitance : 0.0018699;
             fall_capacitance : 0.0018642;
             clock : "true";
@@ -149,18 +149,18 @@ library ("ebb_scan__tt_025C_1v80") {
             internal_power () {
                 rise_power ("ebb_pwr_in_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
-                    values("0.0281387, 0.0277545, 0.0278077");
+                    values("0.0279856, 0.0275997, 0.0276485");
                 }
                 fall_power ("ebb_pwr_in_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
-                    values("0.0290037, 0.0284955, 0.0275144");
+                    values("0.0288542, 0.0283384, 0.0273576");
                 }
             }
         }
         pin ("D") {
-            capacitance : 0.0019837;
-            rise_capacitance : 0.0020016;
-            fall_capacitance : 0.0019658;
+            capacitance : 0.0019258;
+            rise_capacitance : 0.0019499;
+            fall_capacitance : 0.0019017;
             clock : "false";
             direction : "input";
             max_transition : 0.5000000;
@@ -173,14 +173,14 @@ library ("ebb_scan__tt_025C_1v80") {
                 rise_constraint ("ebb_con_2_2") {
                     index_1("0.0100000, 0.5000000");
                     index_2("0.0100000, 0.5000000");
-                    values("0.0413818, 0.1572510", \
-                           "-0.0468018, 0.0541992");
+                    values("0.0403564, 0.1562256", \
+                           "-0.0478271, 0.0531738");
                 }
                 fall_constraint ("ebb_con_2_2") {
                     index_1("0.0100000, 0.5000000");
                     index_2("0.0100000, 0.5000000");
-                    values("0.1546875, 0.3495117", \
-                           "0.0024170, 0.1977539");
+                    values("0.1741699, 0.3679688", \
+                           "0.0229248, 0.2177490");
                 }
             }
             timing () {
@@ -190,14 +190,14 @@ library ("ebb_scan__tt_025C_1v80") {
                 rise_constraint ("ebb_con_2_2") {
                     index_1("0.0100000, 0.5000000");
                     index_2("0.0100000, 0.5000000");
-                    values("-0.0244141, -0.1269531", \
+                    values("-0.0244141, -0.1274414", \
                            "0.0610352, -0.0297852");
                 }
                 fall_constraint ("ebb_con_2_2") {
                     index_1("0.0100000, 0.5000000");
                     index_2("0.0100000, 0.5000000");
-                    values("0.0097656, -0.1757812", \
-                           "0.1459961, -0.0410156");
+                    values("-0.0068359, -0.1943359", \
+                           "0.1284180, -0.0600586");
                 }
             }
         }
@@ -213,16 +213,16 @@ library ("ebb_scan__tt_025C_1v80") {
                 rise_power ("ebb_pwr_out_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0680358, 0.0729550, 0.1059971", \
-                           "0.0676520, 0.0725711, 0.1056129", \
-                           "0.0677051, 0.0726240, 0.1056650");
+                    values("0.0680287, 0.0729490, 0.1059917", \
+                           "0.0676434, 0.0725636, 0.1056061", \
+                           "0.0676917, 0.0726117, 0.1056532");
                 }
                 fall_power ("ebb_pwr_out_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0698466, 0.0652266, 0.0329409", \
-                           "0.0702444, 0.0656239, 0.0333376", \
-                           "0.0696169, 0.0649921, 0.0327027");
+                    values("0.0690808, 0.0644323, 0.0321390", \
+                           "0.0694710, 0.0648219, 0.0325280", \
+                           "0.0688359, 0.0641835, 0.0318860");
                 }
             }
             timing () {
@@ -232,30 +232,30 @@ library ("ebb_scan__tt_025C_1v80") {
                 cell_rise ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.3970267, 0.4447863, 0.7055410", \
-                           "0.4381933, 0.4859547, 0.7467162", \
-                           "0.5646149, 0.6124021, 0.8732811");
+                    values("0.3950447, 0.4427474, 0.7034744", \
+                           "0.4361851, 0.4838895, 0.7446234", \
+                           "0.5621613, 0.6098893, 0.8707426");
                 }
                 cell_fall ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.3394782, 0.3894151, 0.5505059", \
-                           "0.3816241, 0.4315545, 0.5926371", \
-                           "0.5039321, 0.5538797, 0.7150409");
+                    values("0.3606264, 0.4132946, 0.5803234", \
+                           "0.4026769, 0.4553359, 0.6223566", \
+                           "0.5242634, 0.5769499, 0.7440382");
                 }
                 rise_transition ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0442534, 0.0959230, 0.4392668", \
-                           "0.0442657, 0.0959261, 0.4392687", \
-                           "0.0442595, 0.0960248, 0.4392960");
+                    values("0.0441540, 0.0958444, 0.4392558", \
+                           "0.0441677, 0.0958465, 0.4392575", \
+                           "0.0441774, 0.0959413, 0.4392849");
                 }
                 fall_transition ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0559689, 0.0879587, 0.2162642", \
-                           "0.0559823, 0.0879556, 0.2162656", \
-                           "0.0560345, 0.0880687, 0.2163237");
+                    values("0.0601900, 0.0932079, 0.2225102", \
+                           "0.0601928, 0.0932030, 0.2225118", \
+                           "0.0602339, 0.0933219, 0.2225625");
                 }
             }
         }
