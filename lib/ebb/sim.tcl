@@ -402,6 +402,15 @@ proc ebb::sim_::tran {s clk d load tstop tstep tmax} {
 # ---------------------------------------------------------------------------------------------
 # Measurements.
 
+# ebb::sim_::edge_windows -- integration windows of one clock cycle of delay_run: CLK rises (50 %) at te,
+#   falls at te + 3, D may move at te + 5 (a ramp of at most 0.1 ns). Result {a b c}: the rising-edge
+#   window a..b starts 0.2 ns before the rising ramp and ends 0.02 ns before the falling ramp starts; the
+#   falling-edge window b..c ends at te + 4.95, before D moves.
+proc ebb::sim_::edge_windows {te slew} {
+    set h [expr {[ramp_time $slew] / 2.0}]
+    return [list [expr {$te - $h - 0.2}] [expr {$te + 3.0 - $h - 0.02}] [expr {$te + 4.95}]]
+}
+
 # ebb::sim_::delay_run -- CLK-to-Q, Q transitions, energies and pin charges for one CLK slew and load.
 #   Stimulus (ns): CLK rising edges (50 %) at 1, 7, 13, 19, 25, high for 3 ns; D rises at 12, falls at 24.
 #   Edge 0 sets Q = 0; edge 1: D = 0, Q stays 0; edge 2: Q rises; edge 3: D = 1, Q stays 1; edge 4: Q falls.
@@ -443,24 +452,26 @@ proc ebb::sim_::delay_run {s cfg slew load} {
     # Energy drawn from VPWR/VPB in a window: -vdd * integral of i(vvdd), in pJ.
     set ivdd [dict get $w ivdd]
     set half_cv2 [expr {0.5 * $load * $vdd * $vdd}]
+    # Windows (ns) of the edges: see edge_windows; edge k has its CLK rising 50 % point at 1 + 6k.
+    foreach k {1 2 3 4} {lassign [edge_windows [expr {1.0 + 6.0 * $k}] $slew] wa($k) wb($k) wc($k)}
     # Q internal energy (pJ): supply energy of the CLK rising edge at which Q switches, less half C V^2
     # (the part a power tool counts as switching energy for each Q transition).
-    dict set r q_rise_energy [expr {[energy $t $ivdd $vdd 12.0 15.9] - $half_cv2}]
-    dict set r q_fall_energy [expr {[energy $t $ivdd $vdd 24.0 27.99] - $half_cv2}]
+    dict set r q_rise_energy [expr {[energy $t $ivdd $vdd $wa(2) $wb(2)] - $half_cv2}]
+    dict set r q_fall_energy [expr {[energy $t $ivdd $vdd $wa(4) $wb(4)] - $half_cv2}]
     # CLK internal energy with D constant and Q not switching: edge 1 (D = Q = 0), edge 3 (D = Q = 1).
-    dict set r clk_rise_energy_d0 [energy $t $ivdd $vdd 6.0 9.9]
-    dict set r clk_fall_energy_d0 [energy $t $ivdd $vdd 9.9 11.9]
-    dict set r clk_rise_energy_d1 [energy $t $ivdd $vdd 18.0 21.9]
-    dict set r clk_fall_energy_d1 [energy $t $ivdd $vdd 21.9 23.9]
+    dict set r clk_rise_energy_d0 [energy $t $ivdd $vdd $wa(1) $wb(1)]
+    dict set r clk_fall_energy_d0 [energy $t $ivdd $vdd $wb(1) $wc(1)]
+    dict set r clk_rise_energy_d1 [energy $t $ivdd $vdd $wa(3) $wb(3)]
+    dict set r clk_fall_energy_d1 [energy $t $ivdd $vdd $wb(3) $wc(3)]
     # Pin capacitance (pF): charge delivered by the CLK / D source over an edge, divided by vdd.
     set iclk [dict get $w iclk]; set id [dict get $w id]
-    dict set r cap_clk_rise_d0 [expr {-[charge_cap $t $iclk $vdd 6.0 9.9]}]
-    dict set r cap_clk_fall_d0 [charge_cap $t $iclk $vdd 9.9 11.9]
-    dict set r cap_clk_rise_d1 [expr {-[charge_cap $t $iclk $vdd 18.0 21.9]}]
-    dict set r cap_clk_fall_d1 [charge_cap $t $iclk $vdd 21.9 23.9]
-    # D edges while CLK is low (master latch open): rise at 12, fall at 24.
-    dict set r cap_d_rise [expr {-[charge_cap $t $id $vdd 11.5 12.45]}]
-    dict set r cap_d_fall [charge_cap $t $id $vdd 23.5 24.45]
+    dict set r cap_clk_rise_d0 [expr {-[charge_cap $t $iclk $vdd $wa(1) $wb(1)]}]
+    dict set r cap_clk_fall_d0 [charge_cap $t $iclk $vdd $wb(1) $wc(1)]
+    dict set r cap_clk_rise_d1 [expr {-[charge_cap $t $iclk $vdd $wa(3) $wb(3)]}]
+    dict set r cap_clk_fall_d1 [charge_cap $t $iclk $vdd $wb(3) $wc(3)]
+    # D edges while CLK is low (master latch open): rise at 12, fall at 24 (between the windows above).
+    dict set r cap_d_rise [expr {-[charge_cap $t $id $vdd 11.8 12.4]}]
+    dict set r cap_d_fall [charge_cap $t $id $vdd 23.8 24.4]
     return $r
 }
 
