@@ -121,6 +121,11 @@ proc fl::bench {cell corner libf netlist file work full} {
     set flat [vc::lib_flatten $tree]
     set u [lib_units $tree]
     lassign [nom $tree] vdd temp
+    # Every deck includes one copy of the netlist, taken now (the build folder may change meanwhile).
+    file mkdir $work
+    if {![file exists $netlist]} {error "netlist $netlist is missing"}
+    file copy -force $netlist [file join $work dut.spice]
+    set netlist [file join $work dut.spice]
     set cfg [dict create netlist $netlist cell $cell corner $corner temp $temp vdd $vdd \
         in_pct [lib_attr $tree input_threshold_pct_rise] out_pct [lib_attr $tree output_threshold_pct_rise] \
         lo_pct [lib_attr $tree slew_lower_threshold_pct_rise] hi_pct [lib_attr $tree slew_upper_threshold_pct_rise] \

@@ -242,7 +242,8 @@ proc bench::clk2q {cfg points} {
 #   load, pushout. Each case has its own decks; two decks run at a time.
 # Each round puts n copies per case at evenly spread D times tau (D before CLK for setup, D after CLK
 # for hold) and keeps the interval where the verdict (CLK-to-Q delay at most (1+pushout) times the
-# reference delay) turns from fail to pass; the verdicts must read fail...fail pass...pass, else the
+# reference delay, and Q still at the captured value just before CLK falls again) turns from fail to
+# pass; the verdicts must read fail...fail pass...pass, else the
 # search stops with an error. After the last round the time is found by linear interpolation of the
 # delay between the last failing copy and the first passing one (or is the first passing time when the
 # failing copy's Q did not move). The reference copy's D moves a quarter period before the edge.
@@ -263,6 +264,8 @@ proc bench::constraints {cfg cases {lo0 -0.4e-9} {hi0 0.6e-9} {n 12} {rounds 3}}
     set t2 [expr {$t1 + $per}]
     set tend [expr {$t2 + $per / 2}]
     set clk [list [list $t1 1] [list [expr {$t1 + $per / 2}] 0] [list $t2 1]]
+    # Q is sampled just before CLK would fall again (CLK stays high to the end of the run).
+    set tq [expr {$t2 + $per / 2 - $maxr}]
     set lo {}; set hi {}; set out {}
     foreach c $cases {lappend lo $lo0; lappend hi $hi0; lappend out {}}
     set refdelay {}
@@ -305,6 +308,8 @@ proc bench::constraints {cfg cases {lo0 -0.4e-9} {hi0 0.6e-9} {n 12} {rounds 3}}
                 append deck "CL$i q$i 0 [fmt [dict get $c load]]\n"
                 set ta [fmt [expr {$t2 - $per / 4}]]
                 append deck ".meas tran dq$i TRIG v(clk) VAL=[fmt $vin] TD=$ta RISE=1 TARG v(q$i) VAL=[fmt $vout] TD=$ta $qedge=1\n"
+                # Q must still hold the captured value just before CLK falls again.
+                append deck ".meas tran qe$i FIND v(q$i) AT=[fmt $tq]\n"
                 incr i
             }
             append deck ".tran 10p [fmt $tend]\n"
@@ -322,8 +327,10 @@ proc bench::constraints {cfg cases {lo0 -0.4e-9} {hi0 0.6e-9} {n 12} {rounds 3}}
             if {$round == 0} {lappend refdelay $ref}
             set lim [expr {(1 + [dict get $c pushout]) * $ref}]
             set verdicts {}
+            set want [expr {[dict get $c kind] eq "setup" ? ([dict get $c dedge] eq "rise") : ([dict get $c dedge] eq "fall")}]
             for {set i 0} {$i < $n} {incr i} {
-                lappend verdicts [expr {[dict exists $res dq$i] && [dict get $res dq$i] <= $lim}]
+                set holds [expr {[dict exists $res qe$i] && abs([dict get $res qe$i] - $want * $vdd) < 0.1 * $vdd}]
+                lappend verdicts [expr {$holds && [dict exists $res dq$i] && [dict get $res dq$i] <= $lim}]
             }
             set first [lsearch $verdicts 1]
             if {$first < 0} {error "bench: $what: no time in \[[lindex $lo $k], [lindex $hi $k]\] s passes ($verdicts)"}
@@ -464,7 +471,8 @@ proc bench::clock_energy {cfg slew load} {
 
 # bench::leakage -- static power from VPWR (VPB tied to it) in each state {clk d q}. A transient sets
 # the state: D = q, a CLK rise at 0.5 ns (and for clk = 0 a CLK fall at 1 ns), then D moves to d at
-# 1.5 ns; the current is averaged from 6 to 10 ns, and Q is checked there.
+# 1.5 ns; the state is then held, and the current is averaged from 150 to 200 us (the stacked nodes
+# settle through leakage currents over microseconds), and Q is checked there.
 proc bench::leakage {cfg states} {
     set vdd [dict get $cfg vdd]
     set deck [header $cfg "leakage"]
@@ -479,13 +487,13 @@ proc bench::leakage {cfg states} {
         append deck "VD$i d$i 0 [pwl $cfg $q [list [list 1.5e-9 $d]] $r]\n"
         append deck "VP$i vdd$i 0 [fmt $vdd]\n"
         append deck "[inst $cfg $i [dict create CLK c$i D d$i VGND 0 VNB 0 VPB vdd$i VPWR vdd$i Q q$i]]\n"
-        append deck ".meas tran i$i AVG i(VP$i) FROM=6n TO=10n\n"
-        append deck ".meas tran q$i AVG v(q$i) FROM=6n TO=10n\n"
+        append deck ".meas tran i$i AVG i(VP$i) FROM=150u TO=200u\n"
+        append deck ".meas tran q$i AVG v(q$i) FROM=150u TO=200u\n"
         lappend want i$i q$i
         incr i
     }
     append deck ".options abstol=1e-15\n"
-    append deck ".tran 10p 10n\n"
+    append deck ".tran 10p 200u 0 5u\n"
     set res [run $cfg leakage $deck $want]
     set out [dict create]
     set i 0
