@@ -27,6 +27,9 @@ EBB_DFF_LIB ?= $(ROOT)/views/dff_1__tt_025C_1v80.lib
 EBB_DFF_GDS ?= $(BUILD)/dff_1/1_cell/dff_1.gds
 EBB_DFF_SPICE ?= $(ROOT)/cells/dff_1.spice
 BLOCK_KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+# LVS reference of the kit cells: the kit's SPICE cell netlist.  The kit's CDL
+# (cdl/sky130_fd_sc_hd.cdl) names its devices nfet_01v8 / pfet_01v8_hvt, Magic's extraction names them
+# sky130_fd_pr__nfet_01v8 / ..._hvt, and netgen then fails every kit cell (tried here; unmet/block.txt).
 BLOCK_KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 BLOCK_NETGEN_SETUP = $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
 BLOCK_DECK = $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
@@ -42,9 +45,9 @@ BLOCK_VIEWS = $(EBB_SITE_LEF) $(EBB_DFF_LEF) $(EBB_DFF_LIB) $(EBB_DFF_GDS) $(EBB
 .PHONY: block block-run
 all: block
 
-block: $(BUILD)/block/verdict.txt
-
-$(BUILD)/block/verdict.txt: $(BLOCK_VIEWS) $(BLOCK_SOURCES)
+# block reruns every time (about 1.5 minutes): a verdict left by a run with other views (EBB_* given
+# on the command line) is never taken for this run's.
+block: $(BLOCK_VIEWS) $(BLOCK_SOURCES)
 	@$(MAKE) --no-print-directory -f $(ROOT)/Makefile block-run BLOCK_OUT=$(BUILD)/block
 
 block-run: $(BLOCK_VIEWS)
