@@ -149,18 +149,18 @@ library ("ebb_scan__ss_100C_1v60") {
             internal_power () {
                 rise_power ("ebb_pwr_in_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
-                    values("0.0221723, 0.0220032, 0.0219201");
+                    values("0.0221723, 0.0219879, 0.0213929");
                 }
                 fall_power ("ebb_pwr_in_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
-                    values("0.0225739, 0.0223016, 0.0213600");
+                    values("0.0225740, 0.0223168, 0.0218920");
                 }
             }
         }
         pin ("D") {
-            capacitance : 0.0018301;
-            rise_capacitance : 0.0018947;
-            fall_capacitance : 0.0017656;
+            capacitance : 0.0018113;
+            rise_capacitance : 0.0018878;
+            fall_capacitance : 0.0017348;
             clock : "false";
             direction : "input";
             max_transition : 0.5000000;
@@ -213,16 +213,16 @@ library ("ebb_scan__ss_100C_1v60") {
                 rise_power ("ebb_pwr_out_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0541124, 0.0580032, 0.0840324", \
-                           "0.0539488, 0.0578394, 0.0838579", \
-                           "0.0538906, 0.0577812, 0.0837231");
+                    values("0.0406322, 0.0445233, 0.0705655", \
+                           "0.0404816, 0.0443726, 0.0703856", \
+                           "0.0444805, 0.0483716, 0.0735976");
                 }
                 fall_power ("ebb_pwr_out_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0543880, 0.0507646, 0.0252792", \
-                           "0.0549130, 0.0512894, 0.0258040", \
-                           "0.0542500, 0.0506252, 0.0251388");
+                    values("0.0381232, 0.0344997, 0.0090099", \
+                           "0.0382187, 0.0345952, 0.0090996", \
+                           "0.0482368, 0.0446114, 0.0191224");
                 }
             }
             timing () {

@@ -149,18 +149,18 @@ library ("ebb_scan__tt_025C_1v80") {
             internal_power () {
                 rise_power ("ebb_pwr_in_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
-                    values("0.0279856, 0.0275997, 0.0276485");
+                    values("0.0279856, 0.0275801, 0.0270156");
                 }
                 fall_power ("ebb_pwr_in_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
-                    values("0.0288542, 0.0283384, 0.0273576");
+                    values("0.0288543, 0.0283577, 0.0279995");
                 }
             }
         }
         pin ("D") {
-            capacitance : 0.0019258;
-            rise_capacitance : 0.0019499;
-            fall_capacitance : 0.0019017;
+            capacitance : 0.0019128;
+            rise_capacitance : 0.0019494;
+            fall_capacitance : 0.0018761;
             clock : "false";
             direction : "input";
             max_transition : 0.5000000;
@@ -213,16 +213,16 @@ library ("ebb_scan__tt_025C_1v80") {
                 rise_power ("ebb_pwr_out_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0680287, 0.0729490, 0.1059917", \
-                           "0.0676434, 0.0725636, 0.1056061", \
-                           "0.0676917, 0.0726117, 0.1056532");
+                    values("0.0511366, 0.0560571, 0.0891003", \
+                           "0.0507481, 0.0556686, 0.0887112", \
+                           "0.0511021, 0.0560222, 0.0890479");
                 }
                 fall_power ("ebb_pwr_out_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0690808, 0.0644323, 0.0321390", \
-                           "0.0694710, 0.0648219, 0.0325280", \
-                           "0.0688359, 0.0641835, 0.0318860");
+                    values("0.0480519, 0.0434018, 0.0111077", \
+                           "0.0476739, 0.0430232, 0.0107283", \
+                           "0.0547566, 0.0501130, 0.0178400");
                 }
             }
             timing () {
