@@ -260,8 +260,9 @@ proc ebb::sim_::check_netlist {cell file} {
     return [join $out \n]
 }
 
-# ebb::sim_::cell_width -- cell width in um from the layout: FIXED_BBOX of build/CELL/1_cell/CELL.mag,
-#   else SIZE of build/CELL/7_views/CELL.lef, else views/CELL.lef; "" when none exists.
+# ebb::sim_::cell_width -- cell width in um from the layout: FIXED_BBOX of BUILD/CELL/1_cell/CELL.mag,
+#   else SIZE of BUILD/CELL/7_views/CELL.lef; "" when neither exists (the committed views/ copies are
+#   not read: they may be older than the layout).
 proc ebb::sim_::cell_width {cell build} {
     variable root
     set mag [file join $build $cell 1_cell $cell.mag]
@@ -275,7 +276,7 @@ proc ebb::sim_::cell_width {cell build} {
         # sky130A: one lambda is 0.01 um; magscale num/den scales the file's units.
         return [expr {($x2 - $x1) * 0.01 * double($num) / $den}]
     }
-    foreach lef [list [file join $build $cell 7_views $cell.lef] [file join $root views $cell.lef]] {
+    foreach lef [list [file join $build $cell 7_views $cell.lef]] {
         if {![file exists $lef]} continue
         set fh [open $lef]; set text [read $fh]; close $fh
         if {[regexp "MACRO\\s+$cell\\s(.*?)END\\s+$cell" $text - body]
