@@ -397,6 +397,15 @@ test char-args-1.4 {an unknown option and a bad -jobs are errors} -body {
 test char-args-1.5 {no cell width (no layout, no LEF, no -width) is an error} -body {
     ebb::sim dff_1 -netlist [file join $root cells dff_1.spice] -build [file join [::ebbtest::tmpdir] nowidth]
 } -returnCodes error -match glob -result {*no cell width*}
+test char-args-2.1 {cell width: from the .mag FIXED_BBOX (magscale 1 2: 1472 units = 7.36 um), else the build LEF} -body {
+    set b1 [file join [::ebbtest::tmpdir] w1]
+    writefile [file join $b1 dff_1 1_cell dff_1.mag] "magic\ntech sky130A\nmagscale 1 2\nstring FIXED_BBOX 0 0 1472 1088\n"
+    set b2 [file join [::ebbtest::tmpdir] w2]
+    writefile [file join $b2 dff_1 7_views dff_1.lef] "MACRO dff_1\n  CLASS CORE ;\n  SIZE 8.280 BY 5.440 ;\nEND dff_1\n"
+    set b3 [file join [::ebbtest::tmpdir] w3]
+    writefile [file join $b3 dff_1 1_cell dff_1.mag] "magic\ntech sky130A\nmagscale 1 2\n"
+    list [format %.2f [ebb::sim_::cell_width dff_1 $b1]] [ebb::sim_::cell_width dff_1 $b2] [catch {ebb::sim_::cell_width dff_1 $b3} m] [string match *FIXED_BBOX* $m]
+} -result {7.36 8.280 1 1}
 test char-args-1.6 {flow/6_char.tcl without the RC netlist exits 1 and names the file} -body {
     set b [file join [::ebbtest::tmpdir] noflow]
     file delete -force $b
