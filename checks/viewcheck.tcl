@@ -487,8 +487,13 @@ namespace eval vc {
     # arc: the ebb-scan specification's limit for one re-simulated arc (paragraph "CI must run this check").
     # The others are this gate's own, set to catch a factor of 2, a swapped edge or sense, and min for
     # max (tests/indep.test builds those variants from the committed Liberty and shows that they fail).
-    variable tol [dict create arc {0.05 2.0} table {0.10 2.0} constraint {0.15 5.0} capacitance {0.15 0} \
-        power {0.20 0} leakage {0.20 0}]
+    # Each was set from a run of the bench against ebb::sim on the same RC netlist (dff_1, tt), where the
+    # two agreed within: delays and transitions 1 %, setup and hold 1 ps, pin capacitance 5 %, CLK
+    # internal energy 0.1 %, leakage per state 8 % and their mean 1.5 %; and so that the variants fail:
+    # table 5 % (cell_rise and cell_fall differ by 9 % to 17 %), power 2 % (CLK rise and fall energy
+    # differ by under 3 %), leakage_mean 3 % (the least and greatest states lie 7 % from the mean).
+    variable tol [dict create arc {0.05 2.0} table {0.05 2.0} constraint {0.15 5.0} capacitance {0.10 0} \
+        power {0.02 0} qpower {0.10 0} leakage {0.10 0} leakage_mean {0.03 0}]
 }
 
 # vc::idx_eq -- 1 if two index values are equal to 1e-6 relative.
@@ -577,6 +582,13 @@ proc vc::bench_check {tree file cell} {
                     lappend res [judge "$pin $a" [lindex [dict get $flat [lindex $ks 0]] 1 0 0] $b capacitance ""]
                 }
             }
+            qpower {
+                lassign $w - t i j x1 x2 v
+                if {[llength $w] != 7} {error "$file: line not understood: $line"}
+                set tk [find1 $flat "$q/pin(Q)/internal_power(*related_pin=CLK*)/$t\(*)/values"]
+                set lv [table_at $flat $tk $i $j $x1 $x2]
+                lappend res [judge "Q internal_power $t \[$i,$j\] ($x1, $x2)" $lv $v qpower ""]
+            }
             power {
                 lassign $w - pin t m x v
                 if {[llength $w] != 6} {error "$file: line not understood: $line"}
@@ -593,7 +605,7 @@ proc vc::bench_check {tree file cell} {
             leakage_mean {
                 lassign $w - v
                 set tk [find1 $flat "$q/cell_leakage_power"]
-                lappend res [judge "cell_leakage_power (mean of the states)" [lindex [dict get $flat $tk] 1 0 0] $v leakage ""]
+                lappend res [judge "cell_leakage_power (mean of the states)" [lindex [dict get $flat $tk] 1 0 0] $v leakage_mean ""]
             }
             END {set ended 1; continue}
             default {error "$file: line not understood: $line"}

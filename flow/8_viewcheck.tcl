@@ -178,6 +178,12 @@ proc fl::bench {cell corner libf netlist file work full} {
             set kind [expr {$p eq $mid && $t eq "cell_rise" ? "arc" : "table"}]
             lappend lines [format "%s %s %d %d %s %s %.6g" $kind $t $i $j [lindex $ix1 $i] [lindex $ix2 $j] $v]
         }
+        if {$full} {
+            foreach t {rise_power fall_power} e {q_rise_energy q_fall_energy} {
+                lappend lines [format "qpower %s %d %d %s %s %.6g" $t $i $j [lindex $ix1 $i] [lindex $ix2 $j] \
+                    [expr {[dict get $r $e] / [dict get $u energy]}]]
+            }
+        }
     }
     if {$full} {
         # Setup and hold at the middle of each constraint table, with the pushout the Liberty states.

@@ -23,20 +23,25 @@
 #
 # Procedures (each returns a dict, raises an error if a measure fails or the deck does not run):
 #   bench::clk2q     cfg points              points: list of {clk_slew load}; per point a dict with
-#                                            cell_rise cell_fall rise_transition fall_transition
+#                                            cell_rise cell_fall rise_transition fall_transition, and
+#                                            q_rise_energy q_fall_energy: energy from VPWR over the rising
+#                                            CLK edge at which Q rises (falls), less C(load) VPWR^2 / 2
 #   bench::constraints cfg cases            each case: kind setup|hold, dedge rise|fall (the D edge
 #                                            judged), dslew, cslew, load, pushout; the smallest D-to-CLK
 #                                            (setup) or CLK-to-D (hold) time whose CLK-to-Q delay is at
 #                                            most (1+pushout) times the delay with D far from the edge
 #   bench::pincaps   cfg pins slew           rise and fall input capacitance of each pin (charge / vdd)
 #   bench::clock_energy cfg slew load        energy from VPWR per CLK rise and per CLK fall with D = Q
-#                                            held, leakage subtracted
+#                                            held
 #   bench::leakage   cfg states              states: list of {clk d q}; power from VPWR per state
 
 namespace eval bench {
     variable ports {CLK D VGND VNB VPB VPWR Q}
     variable nrun 0
 }
+
+# bench::greater -- the greater of two numbers (CLK capacitance and clock energy over D = 0 and D = 1).
+proc bench::greater {a b} {return [expr {$a >= $b ? $a : $b}]}
 
 # bench::fmt -- a number for a SPICE deck.
 proc bench::fmt {x} {return [format %.6g $x]}
@@ -223,7 +228,13 @@ proc bench::clk2q {cfg points} {
         append deck ".meas tran cf$i TRIG v(clk$i) VAL=[fmt $vin] TD=$tb RISE=1 TARG v(q$i) VAL=[fmt $vout] TD=$tb FALL=1\n"
         append deck ".meas tran tr$i TRIG v(q$i) VAL=[fmt $vlo] TD=$ta RISE=1 TARG v(q$i) VAL=[fmt $vhi] TD=$ta RISE=1\n"
         append deck ".meas tran tf$i TRIG v(q$i) VAL=[fmt $vhi] TD=$tb FALL=1 TARG v(q$i) VAL=[fmt $vlo] TD=$tb FALL=1\n"
-        lappend want cr$i cf$i tr$i tf$i
+        # Energy from VPWR over each rising CLK edge at which Q switches: from an eighth of a period
+        # before the edge (D moved a quarter period before it) to 10 ps before CLK starts to fall.
+        set ea [fmt [expr {$t2 - $per / 8}]]; set eb [fmt [expr {$t2 + $per / 2 - $r / 2 - 10e-12}]]
+        set fa [fmt [expr {$t3 - $per / 8}]]; set fb [fmt [expr {$t3 + $per / 2 - $r / 2 - 10e-12}]]
+        append deck ".meas tran er$i INTEG i(VP$i) FROM=$ea TO=$eb\n"
+        append deck ".meas tran ef$i INTEG i(VP$i) FROM=$fa TO=$fb\n"
+        lappend want cr$i cf$i tr$i tf$i er$i ef$i
         incr i
     }
     append deck ".tran 5p [fmt $tend]\n"
@@ -231,8 +242,11 @@ proc bench::clk2q {cfg points} {
     set out {}
     set der [dict get $cfg derate]
     for {set i 0} {$i < [llength $points]} {incr i} {
+        set c [lindex $points $i 1]
+        set half [expr {0.5 * $c * $vdd * $vdd}]
         lappend out [dict create cell_rise [dict get $res cr$i] cell_fall [dict get $res cf$i] \
-            rise_transition [expr {[dict get $res tr$i] / $der}] fall_transition [expr {[dict get $res tf$i] / $der}]]
+            rise_transition [expr {[dict get $res tr$i] / $der}] fall_transition [expr {[dict get $res tf$i] / $der}] \
+            q_rise_energy [expr {-[dict get $res er$i] * $vdd - $half}] q_fall_energy [expr {-[dict get $res ef$i] * $vdd - $half}]]
     }
     return $out
 }
@@ -415,15 +429,16 @@ proc bench::pincaps {cfg pins slew} {
     }
     if {[dict exists $out CLK]} {
         set c [dict get $out CLK]
-        dict set out CLK rise [expr {max([dict get $c rise_d0], [dict get $c rise_d1])}]
-        dict set out CLK fall [expr {max([dict get $c fall_d0], [dict get $c fall_d1])}]
+        dict set out CLK rise [greater [dict get $c rise_d0] [dict get $c rise_d1]]
+        dict set out CLK fall [greater [dict get $c fall_d0] [dict get $c fall_d1]]
     }
     return $out
 }
 
-# bench::clock_energy -- energy from VPWR per CLK rise and per CLK fall, D = Q held (no output change),
-# with the leakage power times the window subtracted. Both D = Q = 0 and D = Q = 1 are simulated; the
-# result holds each (rise0 fall0 rise1 fall1) and the larger of the two (rise fall).
+# bench::clock_energy -- energy from VPWR per CLK rise and per CLK fall, D = Q held (no output change).
+# Each window runs from a quarter period before an edge to a quarter period after it; leakage over the
+# window is not subtracted (tens of pW over a few ns: under 0.1 fJ). Both D = Q = 0 and D = Q = 1 are
+# simulated; the result holds each (rise0 fall0 rise1 fall1) and the greater of the two (rise fall).
 proc bench::clock_energy {cfg slew load} {
     set vdd [dict get $cfg vdd]
     set r [ramp $cfg $slew]
@@ -445,27 +460,18 @@ proc bench::clock_energy {cfg slew load} {
         set c [fmt [expr {$t2 + 3 * $per / 4}]]
         append deck ".meas tran er$i INTEG i(VP$i) FROM=$a TO=$b\n"
         append deck ".meas tran ef$i INTEG i(VP$i) FROM=$b TO=$c\n"
-        # Leakage reference: the quiet end of the high phase and of the low phase.
-        set lh [fmt [expr {$t2 + $per / 2 - $per / 8}]]; set lh0 [fmt [expr {$t2 + $per / 2 - $per / 16}]]
-        set ll [fmt [expr {$tend - $per / 8}]]; set ll0 [fmt [expr {$tend - $per / 16}]]
-        append deck ".meas tran ih$i AVG i(VP$i) FROM=$lh TO=$lh0\n"
-        append deck ".meas tran il$i AVG i(VP$i) FROM=$ll TO=$ll0\n"
-        lappend want er$i ef$i ih$i il$i
+        lappend want er$i ef$i
     }
     append deck ".tran 5p [fmt $tend]\n"
     set res [run $cfg energy $deck $want]
     set out [dict create]
-    set w [expr {$per / 2}]
     foreach i {0 1} {
-        # Source current is negative when it delivers power.
-        set ileak [expr {-([dict get $res ih$i] + [dict get $res il$i]) / 2}]
-        set er [expr {-[dict get $res er$i] * $vdd - $ileak * $vdd * $w}]
-        set ef [expr {-[dict get $res ef$i] * $vdd - $ileak * $vdd * $w}]
-        dict set out rise$i $er
-        dict set out fall$i $ef
+        # A source's current is negative when it delivers power.
+        dict set out rise$i [expr {-[dict get $res er$i] * $vdd}]
+        dict set out fall$i [expr {-[dict get $res ef$i] * $vdd}]
     }
-    dict set out rise [expr {max([dict get $out rise0], [dict get $out rise1])}]
-    dict set out fall [expr {max([dict get $out fall0], [dict get $out fall1])}]
+    dict set out rise [greater [dict get $out rise0] [dict get $out rise1]]
+    dict set out fall [greater [dict get $out fall0] [dict get $out fall1]]
     return $out
 }
 
