@@ -107,11 +107,11 @@ test char-measure-1.9 {sample_before: the last time point at or before tx, no in
     list [ebb::sim_::sample_before $T $Y 2.9] [ebb::sim_::sample_before $T $Y 3.0] [catch {ebb::sim_::sample_before $T $Y -1}]
 } -result {2 3 1}
 test char-measure-1.10 {edge_windows: for the largest CLK slew the windows end before the next ramp starts} -body {
-    # CLK slew 0.6 ns: ramp 1 ns, half 0.5; rising edge at 7: window 6.3 .. 9.48, falling window 9.48 .. 11.95;
-    # the falling ramp starts at 9.5, the next rising ramp (13) at 12.5
+    # CLK slew 0.6 ns: ramp 1 ns, half 0.5; rising edge at 7: window 6.3 .. 9.48, falling window 9.48 .. 10.95;
+    # the falling ramp starts at 9.5, D moves at 11, the next rising ramp (13) starts at 12.5
     set w [ebb::sim_::edge_windows 7.0 0.6]
     list [format %.2f [lindex $w 0]] [format %.2f [lindex $w 1]] [format %.2f [lindex $w 2]]
-} -result {6.30 9.48 11.95}
+} -result {6.30 9.48 10.95}
 test char-measure-1.6 {energy and charge_cap: sign and units (ngspice source current is negative when it delivers)} -body {
     # 1 mA drawn for 1 ns from 1.8 V: 1.8 pJ; 1 mA for 1 ns into a pin at 1.8 V: 1 pC / 1.8 V = 0.5556 pF
     set t {0 1e-9 2e-9 3e-9}

@@ -404,16 +404,17 @@ proc ebb::sim_::tran {s clk d load tstop tstep tmax} {
 # Measurements.
 
 # ebb::sim_::edge_windows -- integration windows of one clock cycle of delay_run: CLK rises (50 %) at te,
-#   falls at te + 3, D may move at te + 5 (a ramp of at most 0.1 ns). Result {a b c}: the rising-edge
+#   falls at te + 3, D may move at te + 4 (a ramp of at most 0.1 ns). Result {a b c}: the rising-edge
 #   window a..b starts 0.2 ns before the rising ramp and ends 0.02 ns before the falling ramp starts; the
-#   falling-edge window b..c ends at te + 4.95, before D moves.
+#   falling-edge window b..c ends at te + 3.95, before D moves. D moves at least 1.25 ns before the next
+#   rising-edge window opens, so the master latch has settled by then.
 proc ebb::sim_::edge_windows {te slew} {
     set h [expr {[ramp_time $slew] / 2.0}]
-    return [list [expr {$te - $h - 0.2}] [expr {$te + 3.0 - $h - 0.02}] [expr {$te + 4.95}]]
+    return [list [expr {$te - $h - 0.2}] [expr {$te + 3.0 - $h - 0.02}] [expr {$te + 3.95}]]
 }
 
 # ebb::sim_::delay_run -- CLK-to-Q, Q transitions, energies and pin charges for one CLK slew and load.
-#   Stimulus (ns): CLK rising edges (50 %) at 1, 7, 13, 19, 25, high for 3 ns; D rises at 12, falls at 24.
+#   Stimulus (ns): CLK rising edges (50 %) at 1, 7, 13, 19, 25, high for 3 ns; D rises at 11, falls at 23.
 #   Edge 0 sets Q = 0; edge 1: D = 0, Q stays 0; edge 2: Q rises; edge 3: D = 1, Q stays 1; edge 4: Q falls.
 proc ebb::sim_::delay_run {s cfg slew load} {
     set vdd [dict get $s vdd]
@@ -424,7 +425,7 @@ proc ebb::sim_::delay_run {s cfg slew load} {
         lappend edges [list $te $slew $vdd] [list [expr {$te + 3.0}] $slew 0]
     }
     set clk [pwl 0 $edges]
-    set d [pwl 0 [list [list 12.0 $ds $vdd] [list 24.0 $ds 0]]]
+    set d [pwl 0 [list [list 11.0 $ds $vdd] [list 23.0 $ds 0]]]
     set w [tran $s $clk $d $load 28.0 [dict get $cfg tmax] [dict get $cfg tmax]]
     set t [dict get $w t]; set q [dict get $w q]
     set half [expr {$vdd / 2.0}]
@@ -470,9 +471,9 @@ proc ebb::sim_::delay_run {s cfg slew load} {
     dict set r cap_clk_fall_d0 [charge_cap $t $iclk $vdd $wb(1) $wc(1)]
     dict set r cap_clk_rise_d1 [expr {-[charge_cap $t $iclk $vdd $wa(3) $wb(3)]}]
     dict set r cap_clk_fall_d1 [charge_cap $t $iclk $vdd $wb(3) $wc(3)]
-    # D edges while CLK is low (master latch open): rise at 12, fall at 24 (between the windows above).
-    dict set r cap_d_rise [expr {-[charge_cap $t $id $vdd 11.8 12.4]}]
-    dict set r cap_d_fall [charge_cap $t $id $vdd 23.8 24.4]
+    # D edges while CLK is low (master latch open): rise at 11, fall at 23 (between the windows above).
+    dict set r cap_d_rise [expr {-[charge_cap $t $id $vdd 10.96 11.8]}]
+    dict set r cap_d_fall [charge_cap $t $id $vdd 22.96 23.8]
     return $r
 }
 
