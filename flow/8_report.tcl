@@ -47,7 +47,7 @@ proc rp::interp1 {xs ys x} {
     for {set i 0} {$i < $n - 1} {incr i} {
         set a [lindex $xs $i]; set b [lindex $xs [expr {$i + 1}]]
         if {$x <= $b + 1e-12} {
-            set f [expr {$b == $a ? 0.0 : ($x - $a) / ($b - $a)}]
+            set f [expr {$b == $a ? 0.0 : double($x - $a) / double($b - $a)}]
             return [expr {[lindex $ys $i] + $f * ([lindex $ys [expr {$i + 1}]] - [lindex $ys $i])}]
         }
     }
@@ -174,10 +174,8 @@ proc rp::main {argv} {
         [dict get $pt clk_slew] [dict get $pt load] [dict get $pt con_clk_slew] [dict get $pt con_d_slew]]
     lappend L [format "CLK slew %g ns (clock energy)." [dict get $pt pwr_slew]]
     lappend L ""
-    lappend L "The kit's Liberty comes from the kit's own characterisation; $cell's from ebb::sim on its extracted"
-    lappend L "layout. The two are not the same bench (../shared/tool-facts.md, \"The kit's Liberty against the kit's"
-    lappend L "layouts\": the kit's dfxtp_1 run through Magic RC extraction and ngspice came out 6-18 % slower than"
-    lappend L "its Liberty), so a difference of that size is not a difference between the cells."
+    lappend L "The kit's figures come from the kit's own characterisation, not from this project's bench; the two"
+    lappend L "benches were not compared for this report, so part of any difference may be the bench's, not the cell's."
     lappend L "" "| figure | $cell | [string map {sky130_fd_sc_hd__ {}} $kc] | $cell / kit |" "|---|---:|---:|---:|"
     set short {}
     foreach {k name unit scale better} $rows {

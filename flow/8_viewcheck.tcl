@@ -35,6 +35,8 @@ namespace eval fl {
 proc fl::check {rpt args} {
     variable ::root
     set rc [catch {exec [info nameofexecutable] [file join $::root checks viewcheck.tcl] {*}$args 2>@1} out]
+    # exec adds this line of its own when the check exits non-zero.
+    regsub {\nchild process exited abnormally$} $out "" out
     set fh [open $rpt w]; puts $fh $out; close $fh
     set last [lindex [split [string trim $out] \n] end]
     return [expr {$rc == 0 && $last eq "PASS"}]
