@@ -138,9 +138,9 @@ library ("ebb_scan__ss_100C_1v60") {
             voltage_name : "VPWR";
         }
         pin ("CLK") {
-            capacitance : 0.0018223;
+            capacitance : 0.0018221;
             rise_capacitance : 0.0018253;
-            fall_capacitance : 0.0018193;
+            fall_capacitance : 0.0018189;
             clock : "true";
             direction : "input";
             max_transition : 0.6507428;
@@ -153,14 +153,14 @@ library ("ebb_scan__ss_100C_1v60") {
                 }
                 fall_power ("ebb_pwr_in_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
-                    values("0.0225740, 0.0223168, 0.0218920");
+                    values("0.0225424, 0.0222726, 0.0215047");
                 }
             }
         }
         pin ("D") {
-            capacitance : 0.0018113;
-            rise_capacitance : 0.0018878;
-            fall_capacitance : 0.0017348;
+            capacitance : 0.0018936;
+            rise_capacitance : 0.0019040;
+            fall_capacitance : 0.0018833;
             clock : "false";
             direction : "input";
             max_transition : 0.5000000;
@@ -213,16 +213,16 @@ library ("ebb_scan__ss_100C_1v60") {
                 rise_power ("ebb_pwr_out_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0406322, 0.0445233, 0.0705655", \
-                           "0.0404816, 0.0443726, 0.0703856", \
-                           "0.0444805, 0.0483716, 0.0735976");
+                    values("0.0406068, 0.0444980, 0.0705411", \
+                           "0.0404271, 0.0443183, 0.0703319", \
+                           "0.0398701, 0.0437613, 0.0689855");
                 }
                 fall_power ("ebb_pwr_out_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0381232, 0.0344997, 0.0090099", \
-                           "0.0382187, 0.0345952, 0.0090996", \
-                           "0.0482368, 0.0446114, 0.0191224");
+                    values("0.0378831, 0.0342585, 0.0087735", \
+                           "0.0377036, 0.0340786, 0.0085937", \
+                           "0.0370863, 0.0334604, 0.0079733");
                 }
             }
             timing () {
@@ -232,30 +232,30 @@ library ("ebb_scan__ss_100C_1v60") {
                 cell_rise ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.6517912, 0.7241527, 1.1044532", \
-                           "0.6999226, 0.7722841, 1.1525865", \
-                           "0.9028789, 0.9752376, 1.3558188");
+                    values("0.6528396, 0.7251983, 1.1055082", \
+                           "0.7009054, 0.7732637, 1.1535748", \
+                           "0.9036430, 0.9760000, 1.3565865");
                 }
                 cell_fall ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.5885824, 0.6704059, 0.9351269", \
-                           "0.6374359, 0.7192552, 0.9839665", \
-                           "0.8389681, 0.9207787, 1.1855172");
+                    values("0.5916410, 0.6734595, 0.9381636", \
+                           "0.6402700, 0.7220831, 0.9867871", \
+                           "0.8415679, 0.9233750, 1.1881001");
                 }
                 rise_transition ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0696816, 0.1434383, 0.6264386", \
-                           "0.0696729, 0.1434424, 0.6264384", \
-                           "0.0696770, 0.1435458, 0.6265401");
+                    values("0.0696660, 0.1434345, 0.6264369", \
+                           "0.0696730, 0.1434333, 0.6264379", \
+                           "0.0696755, 0.1435379, 0.6265386");
                 }
                 fall_transition ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0935071, 0.1463384, 0.3595059", \
-                           "0.0935045, 0.1463372, 0.3595031", \
-                           "0.0935026, 0.1463731, 0.3595287");
+                    values("0.0935069, 0.1463233, 0.3594920", \
+                           "0.0935114, 0.1463153, 0.3594907", \
+                           "0.0935045, 0.1463604, 0.3595167");
                 }
             }
         }

@@ -153,14 +153,14 @@ library ("ebb_scan__tt_025C_1v80") {
                 }
                 fall_power ("ebb_pwr_in_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
-                    values("0.0288543, 0.0283577, 0.0279995");
+                    values("0.0288500, 0.0283519, 0.0279568");
                 }
             }
         }
         pin ("D") {
-            capacitance : 0.0019128;
-            rise_capacitance : 0.0019494;
-            fall_capacitance : 0.0018761;
+            capacitance : 0.0019466;
+            rise_capacitance : 0.0019501;
+            fall_capacitance : 0.0019430;
             clock : "false";
             direction : "input";
             max_transition : 0.5000000;
@@ -213,16 +213,16 @@ library ("ebb_scan__tt_025C_1v80") {
                 rise_power ("ebb_pwr_out_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0511366, 0.0560571, 0.0891003", \
-                           "0.0507481, 0.0556686, 0.0887112", \
-                           "0.0511021, 0.0560222, 0.0890479");
+                    values("0.0511330, 0.0560536, 0.0890972", \
+                           "0.0507286, 0.0556492, 0.0886922", \
+                           "0.0501798, 0.0551001, 0.0881257");
                 }
                 fall_power ("ebb_pwr_out_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0480519, 0.0434018, 0.0111077", \
-                           "0.0476739, 0.0430232, 0.0107283", \
-                           "0.0547566, 0.0501130, 0.0178400");
+                    values("0.0480357, 0.0433855, 0.0110914", \
+                           "0.0476022, 0.0429514, 0.0106567", \
+                           "0.0469573, 0.0423032, 0.0100051");
                 }
             }
             timing () {
@@ -232,30 +232,30 @@ library ("ebb_scan__tt_025C_1v80") {
                 cell_rise ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.3950447, 0.4427474, 0.7034744", \
-                           "0.4361851, 0.4838895, 0.7446234", \
-                           "0.5621613, 0.6098893, 0.8707426");
+                    values("0.3954026, 0.4431035, 0.7038333", \
+                           "0.4365269, 0.4842300, 0.7449658", \
+                           "0.5624638, 0.6101909, 0.8710457");
                 }
                 cell_fall ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.3606264, 0.4132946, 0.5803234", \
-                           "0.4026769, 0.4553359, 0.6223566", \
-                           "0.5242634, 0.5769499, 0.7440382");
+                    values("0.3617107, 0.4143749, 0.5814035", \
+                           "0.4037095, 0.4563669, 0.6233856", \
+                           "0.5253899, 0.5780757, 0.7451610");
                 }
                 rise_transition ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0441540, 0.0958444, 0.4392558", \
-                           "0.0441677, 0.0958465, 0.4392575", \
-                           "0.0441774, 0.0959413, 0.4392849");
+                    values("0.0441653, 0.0958396, 0.4392550", \
+                           "0.0441479, 0.0958467, 0.4392571", \
+                           "0.0441641, 0.0959429, 0.4392847");
                 }
                 fall_transition ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0601900, 0.0932079, 0.2225102", \
-                           "0.0601928, 0.0932030, 0.2225118", \
-                           "0.0602339, 0.0933219, 0.2225625");
+                    values("0.0601853, 0.0932015, 0.2225095", \
+                           "0.0601938, 0.0932010, 0.2225072", \
+                           "0.0602323, 0.0933188, 0.2225619");
                 }
             }
         }
