@@ -141,7 +141,7 @@ test views-lef-1.4 {the LEF holds no date or time and two runs give the same byt
     list $rc2 [expr {$a eq $c}] [regexp {20[0-9][0-9]|[0-9]+:[0-9]+:[0-9]+|(Mon|Tue|Wed|Thu|Fri|Sat|Sun) } $a]
 } -result {0 1 0}
 
-test views-lef-1.5 {the LEF has one merged OBS section and the pins on li1 (signals) and met1 (VPWR, VGND)} -body {
+test views-lef-1.5 {the LEF has one OBS section and the pins on li1 (signals) and met1 (VPWR, VGND)} -body {
     lassign [vt::main] rc out b
     set lef [vc::lef_read [file join $b dff_1 7_views dff_1.lef]]
     set r [regexp -all {\n\s*OBS\s*\n} [vt::readf [file join $b dff_1 7_views dff_1.lef]]]

@@ -4,7 +4,7 @@
 #
 # Reads  <build>/CELL/1_cell/CELL.mag (the drawn cell) and cells/CELL.spice (the hand-written schematic).
 # Writes <build>/CELL/7_views/:
-#   CELL.lef       Magic `lef write -hide`: pins on their label layers, everything else one merged OBS;
+#   CELL.lef       Magic `lef write`: pins on their label layers, the rest of the layout as OBS shapes;
 #                  SITE ebbdbl, CLASS CORE, SYMMETRY X Y, SIZE from FIXED_BBOX, FOREIGN, supply pins with
 #                  USE POWER / USE GROUND (and direction INOUT), CLK with USE CLOCK; these port uses are set on
 #                  the loaded cell in memory only (the .mag is not saved). Magic's LEF writer puts no date or user name in the file, so two
@@ -257,7 +257,9 @@ proc ::ebb::views {args} {
     set written {}
     set lef [file join $out $cell.lef]
     file delete -force $lef
-    lef write [file join $out $cell] -hide
+    # Detailed OBS (Magic's default), not `-hide`: with -hide one met1 OBS rectangle covers the li1 CLK
+    # pin and OpenROAD's detailed router finds no access point to it (part block, DRT-0073).
+    lef write [file join $out $cell]
     if {![file exists $lef] || [file size $lef] == 0} {error "ebb::views: Magic wrote no $lef"}
     lappend written $lef
 
