@@ -149,7 +149,7 @@ test views-lef-1.5 {the LEF has one OBS section and the pins on li1 (signals) an
         lappend r $p [lsort -unique [lmap x [dict get $lef pins $p] {lindex $x 0}]]
     }
     set r
-} -result {1 CLK li1 D li1 Q li1 VPWR met1 VGND met1}
+} -result {1 CLK li1 D li1 Q li1 VPWR {li1 met1} VGND {li1 met1}}
 
 # ---------------------------------------------------------------------------------------------
 # Site LEF
@@ -419,18 +419,22 @@ proc vt::pins {} {
     set vt::pins $f
     return $f
 }
-# vt::pin_items -- {pin verdict ...} of a pins check output.
+# vt::pin_items -- {pin verdict ...} of a pins check output: a pin is FAIL when any of its rectangles is.
 proc vt::pin_items {out} {
-    set r {}
+    set r [dict create]
     foreach l [split $out \n] {
-        if {[regexp {^(ok|FAIL)\s+pin (\S+) } $l - v p]} {lappend r $p $v}
+        if {[regexp {^(ok|FAIL)\s+pin (\S+) } $l - v p]} {
+            if {![dict exists $r $p] || $v eq "FAIL"} {dict set r $p $v}
+        }
     }
     return $r
 }
-# vt::move_pin -- committed LEF text with the first PORT RECT of pin P changed by dx1 dy1 dx2 dy2.
-proc vt::move_pin {p d} {
+# vt::move_pin -- committed LEF text with the first PORT RECT of pin P (on LAYER, if given) changed by
+# dx1 dy1 dx2 dy2.
+proc vt::move_pin {p d {layer ""}} {
     set t [vt::readf [vt::committed dff_1.lef]]
     set i [string first "PIN $p\n" $t]
+    if {$layer ne ""} {set i [string first "LAYER $layer ;" $t $i]}
     set r [string first "RECT " $t $i]
     set e [string first ";" $t $r]
     set coords [lrange [string range $t $r [expr {$e - 1}]] 1 4]
@@ -481,8 +485,8 @@ test views-pins-4.1 {Q moved by 0.46 um (one track) off its shape: Q alone fails
     list {*}[lrange $c 0 1] [dict get $it Q] [lsort -unique [lmap {p v} $it {if {$p eq "Q"} continue; set v}]]
 } -result {1 FAIL FAIL ok}
 
-test views-pins-4.2 {a supply pin (VPWR) moved down 0.5 um: VPWR alone fails} -body {
-    set c [vt::check pins [vt::move_pin VPWR {0 -0.5 0 -0.5}] [vt::pins]]
+test views-pins-4.2 {a supply pin (VPWR's met1 rail) moved down 0.5 um: VPWR alone fails} -body {
+    set c [vt::check pins [vt::move_pin VPWR {0 -0.5 0 -0.5} met1] [vt::pins]]
     set it [vt::pin_items [lindex $c 2]]
     list {*}[lrange $c 0 1] [dict get $it VPWR] [lsort -unique [lmap {p v} $it {if {$p eq "VPWR"} continue; set v}]]
 } -result {1 FAIL FAIL ok}
