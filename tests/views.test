@@ -55,12 +55,16 @@ proc vt::check {args} {
 
 # vt::magic_views -- run ebb::views in Magic on a fresh build folder holding a copy of the built cell
 # (1_cell) and, if libs is 1, copies of the Liberty files and Verilog model; pre: Tcl run in Magic just
-# before ebb::views. Result {exitcode output build}.
-proc vt::magic_views {cellarg {libs 1} {pre {}}} {
+# before ebb::views; magmap: a string map applied to the copied CELL.mag. Result {exitcode output build}.
+proc vt::magic_views {cellarg {libs 1} {pre {}} {magmap {}}} {
     variable root; variable build; variable cell
     set b [tmp build]
     file mkdir [file join $b $cell]
     file copy [need [file join $build $cell 1_cell]] [file join $b $cell 1_cell]
+    if {[llength $magmap]} {
+        set m [file join $b $cell 1_cell $cell.mag]
+        writef $m [string map $magmap [readf $m]]
+    }
     if {$libs} {
         file mkdir [file join $b $cell 7_views]
         foreach f {dff_1__tt_025C_1v80.lib dff_1__ss_100C_1v60.lib dff_1.v} {
@@ -104,6 +108,24 @@ test views-args-1.4 {ebb::views without the Liberty files of ebb::sim fails nami
     lassign [vt::magic_views dff_1 0] rc out b
     list $rc [regexp {dff_1__tt_025C_1v80.lib} $out] [regexp {dff_1__ss_100C_1v60.lib} $out] [regexp {dff_1\.v} $out]
 } -result {1 1 1 1}
+
+test views-args-1.5 {a layout whose LEFsite is not ebbdbl: an error naming LEFsite, no LEF written} -body {
+    lassign [vt::magic_views dff_1 1 {} {"string LEFsite ebbdbl" "string LEFsite unithd"}] rc out b
+    list $rc [regexp {ERROR .*LEFsite is 'unithd'} $out] [file exists [file join $b dff_1 7_views dff_1.lef]]
+} -result {1 1 0}
+
+test views-args-1.6 {a layout without FIXED_BBOX: an error naming FIXED_BBOX, no LEF written} -body {
+    lassign [vt::magic_views dff_1 1 {} {"string FIXED_BBOX" "string OTHER_BBOX"}] rc out b
+    list $rc [regexp {ERROR .*FIXED_BBOX} $out] [file exists [file join $b dff_1 7_views dff_1.lef]]
+} -result {1 1 0}
+
+test views-args-1.7 {a layout cut off after its first half (garbled): an error, no LEF written} -body {
+    set m [file join $vt::build dff_1 1_cell dff_1.mag]
+    set t [vt::readf [vt::need $m]]
+    set half [string range $t 0 [expr {[string length $t] / 2}]]
+    lassign [vt::magic_views dff_1 1 {} [list $t $half]] rc out b
+    list $rc [file exists [file join $b dff_1 7_views dff_1.lef]]
+} -result {1 0}
 
 # ---------------------------------------------------------------------------------------------
 # The LEF
