@@ -6,9 +6,10 @@
 # Writes <build>/CELL/7_views/:
 #   CELL.lef       Magic `lef write`: pins on their label layers, the rest of the layout as OBS shapes;
 #                  SITE ebbdbl, CLASS CORE, SYMMETRY X Y, SIZE from FIXED_BBOX, FOREIGN, supply pins with
-#                  USE POWER / USE GROUND (and direction INOUT), CLK with USE CLOCK; these port uses are set on
-#                  the loaded cell in memory only (the .mag is not saved). Magic's LEF writer puts no date or user name in the file, so two
-#                  runs on the same layout give the same bytes (tests/views.test checks this).
+#                  USE POWER / USE GROUND (and direction INOUT), CLK with USE CLOCK; these port uses are set
+#                  on the loaded cell in memory only (the .mag is not saved). Magic's LEF writer puts no date
+#                  or user name in the file, so two runs on the same layout give the same bytes
+#                  (tests/views.test checks this).
 #   ebb_site.lef   SITE ebbdbl, CLASS CORE, SYMMETRY X Y, SIZE 0.46 BY 5.44.
 #   CELL.cdl       the schematic as CDL in the style of the kit's CDL: .SUBCKT line in the schematic's port
 #                  order, *.PININFO with I for inputs and supplies and O for outputs, M devices with the
