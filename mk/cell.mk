@@ -5,7 +5,7 @@
 all: cells
 cells: $(foreach c,$(CELLS),$(BUILD)/$(c)/1_cell/$(c).gds)
 
-CELL_SRC := $(ROOT)/flow/1_cell.tcl $(wildcard $(ROOT)/lib/ebb/*.tcl) $(wildcard $(ROOT)/cells/*.tcl)
+CELL_SRC := $(ROOT)/flow/1_cell.tcl $(ROOT)/scripts/ebb.tcl $(ROOT)/lib/ebb/ebb.tcl $(ROOT)/lib/ebb/template.tcl $(ROOT)/lib/ebb/cell.tcl $(wildcard $(ROOT)/cells/*.tcl)
 
 define cell_rule
 $(BUILD)/$(1)/1_cell/$(1).gds: $(CELL_SRC)
