@@ -37,5 +37,29 @@ Output: `build/dff_1/6_char/<corner>.dict` (every figure, units ns, pF, pJ, nW),
   the rise and fall constraint.
 
 ## Time
-`tclsh flow/6_char.tcl dff_1 -corners "tt ss" -jobs 2` on the RC netlist: about 350 s per corner, both corners
-at once (224 constraint runs per corner), on this machine shared with other jobs.
+`tclsh flow/6_char.tcl dff_1 -corners "tt ss" -jobs 2` on the RC netlist: 340-400 s per corner, both corners
+at once (224 constraint runs per corner), on this machine shared with other jobs. `tests/char.test`: about 90 s.
+
+## Figures at tt beside the kit's dfxtp_1
+Made by `make BUILD=/tmp/chx/fresh char` (cell, RC extraction and characterisation from scratch) at commit
+404959a, corner tt; the same figures as views/dff_1__tt_025C_1v80.lib of commit 9c6d2a6 (one leakage digit
+differs). The kit's column is read from its sky130_fd_sc_hd__tt_025C_1v80.lib at the same index points: it is
+the kit's Liberty, not the kit cell run through this bench (see ../shared/tool-facts.md on how far those differ).
+
+| figure (CLK slew 0.01 ns, Q load 0.0034346 pF unless noted) | dff_1 | dfxtp_1 (kit Liberty) |
+|---|---|---|
+| area, um2 | 40.04 (7.36 x 5.44) | 20.02 (7.36 x 2.72) |
+| CLK-to-Q rise / fall, ns | 0.443 / 0.414 | 0.291 / 0.281 |
+| CLK-to-Q rise / fall, CLK slew 0.1224745 ns, ns | 0.484 / 0.456 | 0.333 / 0.323 |
+| Q rise / fall transition, ns | 0.096 / 0.093 | 0.048 / 0.031 |
+| setup D rise / fall (CLK and D slew 0.01 ns), ns | 0.040 / 0.174 | 0.051 / 0.103 |
+| hold D rise / fall (CLK and D slew 0.01 ns), ns | -0.024 / -0.007 | -0.029 / -0.047 |
+| setup D rise / fall (CLK and D slew 0.5 ns), ns | 0.053 / 0.218 | 0.084 / 0.200 |
+| hold D rise / fall (CLK and D slew 0.5 ns), ns | -0.030 / -0.060 | -0.060 / -0.141 |
+| CLK internal energy rise + fall (D constant), pJ | 0.0280 + 0.0289 = 0.0568 | 0.0178 + 0.0227 = 0.0405 |
+| CLK capacitance rise / fall, pF | 0.00187 / 0.00186 | 0.00188 / 0.00171 |
+| D capacitance rise / fall, pF | 0.00195 / 0.00194 | 0.00167 / 0.00168 |
+| cell_leakage_power, nW | 0.0445 | 0.0084 |
+
+At ss (100 C, 1.60 V) the simulated leakage, 0.049 nW, is close to tt's: a single off nfet (W 0.42, L 0.15) in
+these models leaks 1.8 pA at tt 25 C, 4.9 pA at tt 100 C and 1.7 pA at ss 100 C, 1.6 V (ngspice `op`, run here).
