@@ -79,7 +79,7 @@ Conventions in detail: `docs/layout-of-the-project.md`.
 | `mk/<part>.mk` | each part's make targets, included by the top `Makefile` |
 | `tests/` | tcltest files `<area>.test`; `tests/all.tcl` runs them all; `tests/cases/` inputs we write, `tests/fixtures/` files taken from elsewhere, `tests/faults/*.patch` planted faults applied to a copy of the tree |
 | `unmet/*.txt` | the unmet list |
-| `reports/` | short reports, each naming the command and commit that made it |
+| `reports/` | short reports, each naming the command and commit that made it; `reports/dff_1.md` puts dff_1 beside the kit's dfxtp_1 at tt |
 | `.ci/run` | the CI script |
 | `build/` | every generated file (git-ignored): `build/<cell>/<step>/` |
 
