@@ -4,8 +4,10 @@
 # Each .test file runs in its own tclsh process (at most EBB_TEST_JOBS at a time,
 # default 4).  A file's counts are read from tcltest's closing line
 # "<file>: Total N Passed N Skipped N Failed N"; a file that prints no such line
-# (crash, syntax error, killed) counts as one failed test.  A skipped test counts
-# as failed: nothing may be skipped.  A failed test whose name starts a line of
+# (crash, syntax error, killed) counts as one failed test; a file that exits with a
+# non-zero code counts one more failed; a file's total is the last such line it prints.
+# A skipped test counts as failed: nothing may be skipped.  When no test ran at all the
+# exit code is 1.  A failed test whose name starts a line of
 # unmet/*.txt is a listed miss: it is printed, and not counted as failed.
 # The last line is "N passed, N failed"; the exit code is 0 only when N failed is 0.
 #
@@ -73,13 +75,20 @@ foreach f $files {
     set failednames {}
     foreach {- n} [regexp -all -inline -line {^==== (\S+) FAILED} $text] {lappend failednames $n}
     foreach {- n} [regexp -all -inline -line {^\+\+\+\+ (\S+) SKIPPED} $text] {lappend failednames $n}
-    if {![regexp -line {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $text - t p s fl]} {
+    # the file's own total is the last one it prints (a test body may print another)
+    set totals [regexp -all -inline -line {^\S+:\s+Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)\s*$} $text]
+    if {![llength $totals]} {
         puts "all.tcl: $tail printed no tcltest total (crash?): counted as 1 failed"
         incr failed
         continue
     }
+    lassign [lrange $totals end-4 end] - t p s fl
     incr passed $p
     set fcount [expr {$fl + $s}]
+    if {$rc != 0} {
+        puts "all.tcl: $tail exited with a non-zero code after its total: counted as 1 more failed"
+        incr fcount
+    }
     foreach n [lsort -unique $failednames] {
         if {$n in $listed} {
             lappend misses $n
@@ -93,5 +102,8 @@ if {[llength $misses]} {
     puts "Listed misses (failing tests on the unmet list, not counted as failed):"
     foreach m $misses {puts "  $m"}
 }
+if {$passed + $failed == 0} {
+    puts "all.tcl: no test ran"
+}
 puts "$passed passed, $failed failed"
-exit [expr {$failed ? 1 : 0}]
+exit [expr {($failed || $passed + $failed == 0) ? 1 : 0}]
