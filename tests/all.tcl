@@ -42,6 +42,7 @@ proc start {f} {
     fconfigure $fh -blocking 0
     set ::buf($fh) ""
     set ::name($fh) $f
+    set ::t0($f) [clock milliseconds]
     fileevent $fh readable [list collect $fh]
     lappend running $fh
 }
@@ -51,6 +52,7 @@ proc collect {fh} {
         fconfigure $fh -blocking 1
         set rc [catch {close $fh}]
         set ::out($::name($fh)) [list $rc $::buf($fh)]
+        set ::secs($::name($fh)) [expr {([clock milliseconds] - $::t0($::name($fh))) / 1000}]
         set i [lsearch $::running $fh]
         set ::running [lreplace $::running $i $i]
         incr ::done
@@ -70,7 +72,7 @@ set passed 0; set failed 0; set misses {}
 foreach f $files {
     lassign $out($f) rc text
     set tail [file tail $f]
-    puts "---- $tail"
+    puts "---- $tail ($secs($f) s)"
     puts -nonewline $text
     set failednames {}
     foreach {- n} [regexp -all -inline -line {^==== (\S+) FAILED} $text] {lappend failednames $n}
