@@ -5,15 +5,24 @@
 #   make viewcheck   flow/8_viewcheck.tcl: committed views/ against the regenerated ones, LEF pins against
 #                    the layout's pin shapes, the independent bench (tests/bench/) on the RC netlist against
 #                    the committed Liberty; verdict in BUILD/CELL/8_viewcheck/verdict.txt.
-#   make report      reports/CELL.md from the committed Liberty and the kit's (flow/8_report.tcl).
+#   make report      reports/CELL.md from the committed Liberty, the kit's, and the committed result file
+#                    of the fair comparison reports/kit_dfxtp_1_tt.dict (flow/8_report.tcl); a missing or
+#                    garbled result file fails it.
 # for every cell of CELLS.
+#   make report-fair flow/8_fair.tcl: the kit's sky130_fd_sc_hd__dfxtp_1 from its own .mag (read only; a
+#                    scratch copy in BUILD/kit_dfxtp_1/) through ebb::extract -rc and ebb::sim at tt, the
+#                    extraction and bench of dff_1; writes reports/kit_dfxtp_1_tt.dict (commit it), then runs
+#                    `make report`. Several minutes: it is not part of `all`, and CI does not run it.
 
 VIEWS_SRC := $(ROOT)/lib/ebb/views.tcl $(ROOT)/flow/7_views.tcl $(ROOT)/mk/views.mk
 VIEWCHECK_SRC := $(ROOT)/flow/8_viewcheck.tcl $(ROOT)/flow/8_viewcheck_pins.py $(ROOT)/checks/viewcheck.tcl \
                  $(ROOT)/tests/bench/bench.tcl $(ROOT)/mk/views.mk
 VIEWS_CORNERS := tt_025C_1v80 ss_100C_1v60
 
-.PHONY: views viewcheck report
+FAIR_CELL ?= dff_1
+FAIR_KITCELL ?= sky130_fd_sc_hd__dfxtp_1
+
+.PHONY: views viewcheck report report-fair
 all: views viewcheck
 
 define views_rule
@@ -35,3 +44,7 @@ viewcheck: $(foreach c,$(CELLS),$(BUILD)/$(c)/8_viewcheck/verdict.txt)
 
 report:
 	$(foreach c,$(CELLS),EBB_BUILD=$(BUILD) tclsh $(ROOT)/flow/8_report.tcl $(c) -out $(ROOT)/reports/$(c).md &&) true
+
+report-fair:
+	EBB_BUILD=$(BUILD) tclsh $(ROOT)/flow/8_fair.tcl $(FAIR_CELL) -kitcell $(FAIR_KITCELL)
+	$(MAKE) -f $(ROOT)/Makefile report
