@@ -16,6 +16,8 @@ namespace eval ebbtest {
 #   result: list {exitcode output} (stdout and stderr merged); exitcode -1 if it could not start
 proc ebbtest::run {args} {
     set rc [catch {exec {*}$args 2>@1} out opts]
+    # Tcl adds this line when the command exits non-zero; it is not the command's output
+    regsub {\n?child process exited abnormally$} $out {} out
     if {$rc == 0} {return [list 0 $out]}
     set ec [lindex [dict get $opts -errorcode] 0]
     if {$ec eq "CHILDSTATUS"} {return [list [lindex [dict get $opts -errorcode] 2] $out]}
