@@ -63,6 +63,28 @@ than 0.15 um, a drive not built), and `make` stops when `PDK_ROOT` is unset.
 Magic exits 0 after a Tcl error in batch mode: run it with `</dev/null`, and the project's scripts
 catch every error and `exit 1`.
 
+## The steps and their make targets
+
+Each step writes to `build/<cell>/<step>/` and is one script in `flow/` (or `block/`); its verdict
+program is in `checks/` (or `block/check_block.tcl`).
+
+| target | step | verdict |
+|---|---|---|
+| `make cells` | 1: draw each cell from its recipe (`flow/1_cell.tcl`, `ebb::cell`) | `tests/cell.test` |
+| `make drc` | 2: Magic drc(full) and the kit's KLayout deck on flattened contexts (between taps; abutment array) | `checks/drc.tcl` |
+| `make lvs` | 3: Magic extraction, netgen against `cells/<cell>.spice`, port order | `checks/lvs.tcl` |
+| `make rc` | 4: parasitic netlist, each net's capacitance against a C-only extraction | `checks/rc.tcl` |
+| `make func` | 5: ngspice on the parasitic netlist at tt and ss against iverilog on the Verilog model | `checks/func.tcl` |
+| `make char` | 6: `ebb::sim`: NLDM tables, setup/hold, pin capacitance, energy, leakage; Liberty and Verilog | `tests/char.test` |
+| `make views` | 7: `ebb::views`: LEF, site LEF, CDL | |
+| `make viewcheck` | 8: committed views against regenerated ones; independent bench against the Liberty | `checks/viewcheck.tcl` |
+| `make xor` | 9: KLayout XOR of diff, poly and met1 against every kit cell | `checks/xor.tcl` |
+| `make block` | the routed block `block/dff_block` and its sign-off | `block/check_block.tcl` |
+| `make report` | `reports/dff_1.md` from the committed Liberty files | `tests/report.test` |
+| `make report-fair` | the kit's dfxtp_1 through the same extraction and bench at tt (about 7 minutes); not run by CI: its committed result `reports/kit_dfxtp_1_tt.dict` names the commit that made it | `tests/report.test` |
+
+Notes on Magic and the kit found while building these steps are in `docs/notes-on-the-tools.md`.
+
 ## Repository layout
 
 Conventions in detail: `docs/layout-of-the-project.md`.
