@@ -14,7 +14,7 @@
 #
 # The layout is read from BUILD/CELL/1_cell/CELL.mag (device subcells beside it).  It is
 # flattened into a scratch cell before extraction, and `extract path` is set to the run
-# folder before `extract all`, so .ext files go only to BUILD/CELL/<step>/work/.
+# folder before `extract all`, so .ext files go only to the folder `work` of BUILD/CELL/<step>.
 #
 # How the parasitic netlist is made.  Magic's own RC output (extract do resistance,
 # extresist all, ext2spice extresist on) was seen here to put each resisted net's whole

@@ -1,11 +1,11 @@
 # Brief common to every helper session (read fully)
 
-You work in the git repository /work/main (branch main) of ebb-scan, a Tcl package run inside Magic 8.3 that
+You work in the project's git repository (branch main) of ebb-scan, a Tcl package run inside Magic 8.3 that
 draws, extracts, characterises and routes double-height (5.44 um) flip-flops for sky130_fd_sc_hd rows.
-Read first: /work/shared/reference/INDEX.md, /work/shared/reference/specification.txt (the user's own text:
+Read first: ../shared/reference/INDEX.md, ../shared/reference/specification.txt (the user's own text:
 cite it in files only by title and paragraph first words, e.g. 'the ebb-scan specification, paragraph "CI must
-run this check"', never by file name), /work/shared/tool-facts.md (traps found by running the tools here), and
-/work/main/docs/layout-of-the-project.md (our conventions: paths, names, ports, corners). The open issue is
+run this check"', never by file name), ../shared/tool-facts.md (traps found by running the tools here), and
+docs/layout-of-the-project.md (our conventions: paths, names, ports, corners). The open issue is
 printed by the command `issues show 2`; read it: it is the acceptance text.
 
 Registry rules (binding):
@@ -15,7 +15,7 @@ Registry rules (binding):
 Other binding rules:
 - The machine has 8 cores shared by 5 sessions: run at most 2 heavy jobs at once; one thread per ngspice run;
   fixed seeds; limits by count (iterations, bisection steps), never by seconds.
-- Never write under $PDK_ROOT (/opt/pdk). Magic: `extract path DIR` before `extract all`; run Magic with
+- Never write under $PDK_ROOT. Magic: `extract path DIR` before `extract all`; run Magic with
   `</dev/null` and catch every Tcl error with `exit 1` (Magic exits 0 after a Tcl error).
 - Commit only sources, small LEF/Liberty/Verilog/CDL files and short reports. Never GDS, .ext, .spef, .def, .log,
   waveforms (build/ is git-ignored: put every generated file under build/).
