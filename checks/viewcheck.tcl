@@ -75,6 +75,8 @@ proc vc::lib_tokens {text} {
 }
 
 # vc::lib_parse_text -- parse a Liberty text into a tree.
+#   This reader is kept apart from the characteriser's own (ebb::lib_::parse in lib/ebb/liberty.tcl) on
+#   purpose: the view check judges the Liberty that that code writes, so it does not read it with that code.
 #   result: list of statements; each is {attr NAME VALUE LINE} (simple), {cattr NAME ARGS LINE} (complex),
 #   or {group TYPE ARGS BODY LINE}. ARGS is a list of {kind text}.
 proc vc::lib_parse_text {text} {
