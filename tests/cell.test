@@ -83,6 +83,21 @@ test cell-args-3.1 "nfet 0.36 and pfet 0.42 (the limits) are accepted and drawn"
     list $rc [expr {[lsearch -glob $files *dff_1.gds] >= 0}]
 } -result {0 1}
 
+test cell-args-3.2 "a second ebb::cell in one Magic session draws the second call's widths" -body {
+    # both calls in one session; the device cell's stored parameters must be the second call's
+    set b [file join [ebbtest::tmpdir] cell-twice]
+    file delete -force $b; file mkdir $b
+    set script [file join $b run.tcl]
+    set fh [open $script w]
+    puts $fh [list source [file join $::ebbtest::root scripts ebb.tcl]]
+    puts $fh "if {\[catch {ebb::cell dff -drive 1; ebb::cell dff -drive 1 -w {mp_clk 0.64}} e\]} {puts \"ERROR: \$e\"; exit 1}"
+    puts $fh "exit 0"
+    close $fh
+    lassign [ebbtest::run env EBB_BUILD=$b magic -dnull -noconsole -rcfile $::ebbtest::magicrc $script < /dev/null] rc out
+    set fh [open [file join $b dff_1 1_cell dff_1_XMmp_clk_1.mag]]; set t [read $fh]; close $fh
+    list $rc [regexp {string parameters w 0.64 l 0.15 } $t]
+} -result {0 1}
+
 # ---- the template, read from the GDS of the default dff_1 (make cells)
 proc ebbtest::cell::facts {} {
     variable built

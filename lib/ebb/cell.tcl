@@ -120,10 +120,16 @@ proc ebb::cell_::_draw {family p} {
     set sizes [dict get $p sizes]
     set devw [dict get $r devices]
 
-    # a fresh cell
-    if {[lsearch [cellname list allcells] $cell] >= 0} {
-        foreach ch [cellname list children $cell] {cellname delete $ch}
-        cellname delete $cell
+    # a fresh cell: drop this cell and its device cells if an earlier call made them (a
+    # second ebb::cell in one session must not keep the old devices).  Magic's commands run
+    # at level #0: called from a namespace proc they misbehave (docs/notes-on-the-tools.md).
+    uplevel #0 {cellname create ebb_scratch}
+    uplevel #0 {load ebb_scratch}
+    # the parent first: Magic keeps a cell that is still placed in another
+    foreach name [concat [list $cell] [lmap d [dict keys $devw] {string cat ${cell}_ $d}]] {
+        if {[uplevel #0 [list cellname list exists $name]] ne "0"} {
+            uplevel #0 [list cellname delete $name]
+        }
     }
     cellname create $cell
     load $cell
@@ -154,7 +160,6 @@ proc ebb::cell_::_draw {family p} {
     property LEFsite ebbdbl
     property LEFsymmetry "X Y"
     set iw [ebb::t::iu $W]
-    set bands {}
     foreach {lay ys} [list NSDM [list $::ebb::t::nsdm_y [list [expr {$H - 1.015}] [expr {$H + 0.19}]]] \
                           PSDM [list $::ebb::t::psdm_y] HVTP [list $::ebb::t::hvtp_y] \
                           NPC [list $::ebb::t::npc_y [list [expr {$H - [lindex $::ebb::t::npc_y 1]}] [expr {$H - [lindex $::ebb::t::npc_y 0]}]]]] {
