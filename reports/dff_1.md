@@ -52,8 +52,8 @@ RC netlist) and characterised by `ebb::sim` at tt (the bench that wrote dff_1's 
 table points, so both columns below are read at the same points as the first table. dff_1's column
 is its committed Liberty, as above. The kit's area is its layout's FIXED_BBOX (single height, 2.72 um).
 
-The kit cell's figures were made by `make report-fair` at commit afd335d,
-corner tt (models tt, 25 C, 1.80 V), in 1 s of extraction and 410 s of
+The kit cell's figures were made by `make report-fair` at commit 04d858d,
+corner tt (models tt, 25 C, 1.80 V), in 1 s of extraction and 395 s of
 characterisation, and are kept in reports/kit_dfxtp_1_tt.dict, from which `make report` builds this table.
 CI does not re-run the kit-cell characterisation: it only reads that committed file.
 The extraction and bench code (lib/ebb/extract.tcl, lib/ebb/sim.tcl, lib/ebb/liberty.tcl) is the same now as in that run (same git blobs).
