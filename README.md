@@ -23,7 +23,8 @@ make test         # the same build, then every test; the last line is "N passed,
 the project's own scripts use (tcl, tcllib, patch, make, git, coreutils), then a check that every
 tool above is on PATH (a missing one is named and fails) and that `$PDK_ROOT` holds sky130A. The EDA
 tools themselves come with the machine, not from apt. `CELLS` (default `dff_1`) is the cell set;
-every generated file goes under `build/`.
+every generated file goes under `build/`. `make pictures` writes PNGs of the cells and of the routed block
+(after `make block`) under `build/pictures/`.
 
 CI runs `bash .ci/run` in a fresh clone (with an empty HOME and no standard input). Its stages, each
 printed with its elapsed seconds: `install`, `tools`, `pdk-record` (a fingerprint of every file
@@ -80,6 +81,7 @@ program is in `checks/` (or `block/check_block.tcl`).
 | `make viewcheck` | 8: committed views against regenerated ones; independent bench against the Liberty | `checks/viewcheck.tcl` |
 | `make xor` | 9: KLayout XOR of diff, poly and met1 against every kit cell | `checks/xor.tcl` |
 | `make block` | the routed block `block/dff_block` and its sign-off | `block/check_block.tcl` |
+| `make pictures` | PNG pictures of each cell and of the routed block (KLayout, the kit's `sky130A.lyp`; `flow/10_pictures.py`) in `build/pictures/`, not committed; not part of `make all` | `tests/pictures.test` |
 | `make report` | `reports/dff_1.md` from the committed Liberty files | `tests/report.test` |
 | `make report-fair` | the kit's dfxtp_1 through the same extraction and bench at tt (about 7 minutes); not run by CI: its committed result `reports/kit_dfxtp_1_tt.dict` names the commit that made it | `tests/report.test` |
 
