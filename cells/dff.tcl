@@ -1,31 +1,32 @@
-# dff.tcl -- recipe of the family dff: a positive-edge D flip-flop (ports CLK D Q).
-# The circuit is the hand-written schematic cells/dff_1.spice; this recipe says where its
-# devices go and how they are wired (lib/ebb/cell.tcl draws it, lib/ebb/template.tcl
-# holds the template).  Columns are 1.00 um apart, column c's gate at x = 0.55 + c.
+# dff.tcl -- recipe of the family dff: a positive-edge D flip-flop (ports CLK D Q), on the
+# dense template (lib/ebb/template.tcl, drawn by lib/ebb/cell.tcl).
+# The circuit is the hand-written schematic cells/dff_1.spice: clock inverters I1 (clkb)
+# and I2 (clkp), master input tristate T1 (m1 = !D while CLK is low), master inverter I3
+# (m2), master keeper T2, slave input tristate T3 (s1 = !m2 while CLK is high), slave
+# inverter I4 (s2), slave keeper T4, output inverter I5 (Q = !s1).
 #
-# Bottom half (B), left to right:
-#   0 I1 clock inverter  CLK -> clkb        4 I3 master inverter  m1 -> m2
-#   1 I2 clock inverter  clkb -> clkp       5 T2 data devices (m2), output m1
-#   2 T1 clock-gated devices (clkb, clkp)   6 T2 clock-gated devices (clkp, clkb)
-#   3 T1 data devices (D), output m1
-# Top half (T), left to right:
-#   0 I5 output inverter s1 -> Q            3 T4 clock-gated devices (clkb, clkp)
-#   1 I4 slave inverter  s1 -> s2           4 T3 clock-gated devices (clkp, clkb)
-#   2 T4 data devices (s2), output s1       5 T3 data devices (m2), output s1
-# met1 tracks per half: t0 over the nfets, t1 at the nfet gate contacts, t2 at the pfet
-# gate contacts, t3 over the pfets.  clkb, clkp and m2 cross to the top half on met2.
+# Columns (x from the nets, lib/ebb/cell.tcl ebb::cell_::plan), rows Bn Bp | Tp Tn:
+#   0  I3 (gate m1)           | I5 (gate s1, Q on the left edge)
+#   1  T2 clock (n clkp, p clkb) | T3 clock (p clkb, n clkp): clkb crosses the middle rail
+#   2  T2 data (m2)           | T3 data (m2): one poly line through all four rows
+#   3  T1 data (D)            | T4 data (s2)
+#   4  T1 clock (n clkb, p clkp) | T4 clock (p clkp, n clkb): clkp crosses the middle rail
+#   5  I2 (gate clkb)         | I4 (gate s1)
+#   6  I1 (gate CLK), after a diffusion break | -
+# Shared nodes: VGND/VPWR between columns 0-1 and 4-5, m1 (bottom) and s1 (top) between
+# 2-3, bare stack nodes b2/a2, b3/a3 (1-2) and b1/a1, b4/a4 (3-4).
 
 set r [dict create]
 dict set r ports {CLK D VGND VNB VPB VPWR Q}
+dict set r outputs {Q}
 dict set r drives {1}
-dict set r width 7.36
-# size groups and default widths (um), as in cells/dff_1.spice.  The template allows nfets
-# of 0.36-0.42 um and pfets of 0.42-0.64 um (0.59 um in ta columns), in gencell's 0.01 um
-# steps.  mp_clk sits below the limit so that the clock inverter can be drawn wider.
+dict set r sites 11
+# size groups and default widths (um), as in cells/dff_1.spice.  A stack (one tristate's
+# devices of one type) is one group: its bare node joins two devices of one W.
 dict set r sizes {
-    mn_clk 0.42 mp_clk 0.60  mn_in 0.42 mp_in 0.59  mn_m 0.42 mp_m 0.64
-    mn_fb 0.36  mp_fb 0.42   mn_s 0.42  mp_s 0.59   mn_s2 0.42 mp_s2 0.42
-    mn_out 0.42 mp_out 0.64
+    mn_clk 0.42 mp_clk 0.64  mn_in 0.42 mp_in 0.59  mn_m 0.42 mp_m 0.59
+    mn_fb 0.42  mp_fb 0.59   mn_s 0.42  mp_s 0.59   mn_s2 0.42 mp_s2 0.59
+    mn_out 0.60 mp_out 0.89
 }
 # device -> size group
 dict set r devices {
@@ -38,55 +39,77 @@ dict set r devices {
     XMmn_fb_3 mn_fb XMmn_fb_4 mn_fb XMmp_fb_3 mp_fb XMmp_fb_4 mp_fb
     XMmn_out_1 mn_out XMmp_out_1 mp_out
 }
-# columns: kind inv/tb have a common gate, an output side (out) and the pad on the other
-# side; kind ta has separate gates, a bridge side (br) and a pad side.
-dict set r columns {
-    {half B c 0 kind inv n XMmn_clk_1 p XMmp_clk_1 out r pad l}
-    {half B c 1 kind inv n XMmn_clk_2 p XMmp_clk_2 out r pad l}
-    {half B c 2 kind ta  n XMmn_in_2  p XMmp_in_1  br r  pad l}
-    {half B c 3 kind tb  n XMmn_in_1  p XMmp_in_2  out r pad l}
-    {half B c 4 kind inv n XMmn_m_1   p XMmp_m_1   out r pad l}
-    {half B c 5 kind tb  n XMmn_fb_1  p XMmp_fb_2  out l pad r}
-    {half B c 6 kind ta  n XMmn_fb_2  p XMmp_fb_1  br l  pad r}
-    {half T c 0 kind inv n XMmn_out_1 p XMmp_out_1 out r pad l}
-    {half T c 1 kind inv n XMmn_s2_1  p XMmp_s2_1  out r pad l}
-    {half T c 2 kind tb  n XMmn_fb_3  p XMmp_fb_4  out l pad r}
-    {half T c 3 kind ta  n XMmn_fb_4  p XMmp_fb_3  br l  pad l}
-    {half T c 4 kind ta  n XMmn_s_2   p XMmp_s_1   br r  pad r}
-    {half T c 5 kind tb  n XMmn_s_1   p XMmp_s_2   out r pad l}
+# rows: one entry per column, {DEVICE GATE LEFT RIGHT} or -
+dict set r rows {
+    B {
+        n { {XMmn_m_1 m1 m2 VGND}      {XMmn_in_2 clkb VGND b1}  {XMmn_in_1 D b1 m1}
+            {XMmn_fb_1 m2 m1 b2}       {XMmn_fb_2 clkp b2 VGND}  {XMmn_clk_2 clkb VGND clkp}
+            {XMmn_clk_1 CLK clkb VGND} }
+        p { {XMmp_m_1 m1 m2 VPWR}      {XMmp_fb_1 clkb VPWR a2}  {XMmp_fb_2 m2 a2 m1}
+            {XMmp_in_2 D m1 a1}        {XMmp_in_1 clkp a1 VPWR}  {XMmp_clk_2 clkb VPWR clkp}
+            {XMmp_clk_1 CLK clkb VPWR} }
+    }
+    T {
+        p { {XMmp_out_1 s1 Q VPWR}     {XMmp_s_1 clkb VPWR a3}   {XMmp_s_2 m2 a3 s1}
+            {XMmp_fb_4 s2 s1 a4}       {XMmp_fb_3 clkp a4 VPWR}  {XMmp_s2_1 s1 VPWR s2}
+            - }
+        n { {XMmn_out_1 s1 Q VGND}     {XMmn_fb_4 clkb VGND b4}  {XMmn_fb_3 s2 b4 s1}
+            {XMmn_s_1 m2 s1 b3}        {XMmn_s_2 clkp b3 VGND}   {XMmn_s2_1 s1 VGND s2}
+            - }
+    }
 }
-# li1 bridges joining the middle nodes of each tristate's stacks (a1/b1 ... a4/b4)
-dict set r bridges {{B 2 3} {B 5 6} {T 2 3} {T 4 5}}
-# wires: met1 tracks with mcons at terminals ({c @ dx}: a point without mcon),
-# met2 spines with via1 at each listed track, li1 paths.
+# least pitches beyond the derived ones: room for the gate contacts and for the li1 that
+# passes through the bare nodes of columns 1-2 and 3-4.  Columns 0-1 and 4-5 are wider than
+# a plain shared contact, so there the inverter draws a bare drain and the tristate keeps
+# the contact (lib/ebb/cell.tcl).
+dict set r gaps {0 0.60 1 0.63 3 0.72 4 0.65}
+# gate contacts {COLUMN ROW ZONE DX Y ?ORIENT?}: y for the bottom half (mirrored in zone T)
+dict set r heads {
+    {0 Bn B 0.12 1.49}   {1 Bn B 0 1.05}
+    {2 Bn B -0.12 0.97}  {2 Bp B -0.12 1.535}  {3 Bn B 0.12 0.97}  {3 Bp B 0.12 1.535}
+    {4 Bn B 0.17 1.485}  {5 Bn B -0.2 0.97 hh} {6 Bn B 0.12 1.19}
+    {0 Tn T 0.12 1.19}
+    {2 Tn T -0.12 0.97}  {2 Tp T -0.12 1.535}  {3 Tn T 0.12 0.97}  {3 Tp T 0.12 1.535}
+    {5 Tn T -0.12 1.165}
+}
+# wires: {m1|li NET HALF Y TERMINAL ...}, {m1v|liv NET HALF POINT Y1 Y2}
+# (lib/ebb/cell.tcl ebb::cell_::term); y for the bottom half, mirrored for T.
+# Bottom: m1 runs left on met1 to I3; D joins its two gate contacts with a met1 jog right of
+# the m1 strip; m2 runs on the met1 track over the pfet row, down through the bare nodes
+# (li1) to its two gate contacts; clkb reaches column 1 on the track over the nfet row.
+# Top: s1 runs straight across on met1; s2 reaches column 2 on the track over the nfet row
+# and column 3 on met1; m2 as in the bottom.
 dict set r wires {
-    {track B t1 clkb {0 out} {1 g} {2 gn}}
-    {track B t2 clkp {1 out} {2 gp}}
-    {track B t3 clkb {0 out} {3 @ 0.30} {6 @ 0.25}}
-    {track B t0 clkp {1 out} {4 @ 0.25} {6 @ -0.30}}
-    {track B t1 m1   {3 out} {4 g} {5 out}}
-    {track B t2 m2   {4 out} {5 g} {5 @ -0.25}}
-    {track B t1 clkp {6 gn} {6 @ -0.30}}
-    {track B t2 clkb {6 gp}}
-    {spine clkb 6 0.25 {B t2} {B t3}}
-    {spine clkp 6 -0.30 {B t0} {B t1}}
-    {spine clkb 3 0.30 {B t3} {T t1}}
-    {spine clkp 4 0.25 {B t0} {T t2} {T t1}}
-    {spine m2 5 -0.25 {B t2} {T t2}}
-    {track T t1 s2   {1 out} {2 g}}
-    {track T t2 s1   {0 g} {1 g} {2 out}}
-    {track T t3 s1   {2 out} {5 out}}
-    {li clkb T {3 gn} t1 {3 @ 0.50} t1 {3 @ 0.50} t2 {4 gp} t2}
-    {mcon T {3 @ 0.30} t1}
-    {track T t1 clkb {3 @ 0.30}}
-    {track T t2 clkp {3 gp} {4 @ 0.25}}
-    {track T t1 clkp {4 gn}}
-    {track T t2 m2   {5 g}}
+    {m1  m1   B 1.34  {sd 2 r n} {h 0 Bn}}
+    {m1  D    B 0.97  {h 2 Bn} {c 3 0.21}}
+    {m1v D    B {c 3 0.21} 0.97 1.535}
+    {m1  D    B 1.535 {mc 3 0.21}}
+    {li  D    B 1.535 {h 3 Bp} {c 3 0.21}}
+    {m1  m2   B 2.225 {sd 0 l p} {mc 2 -0.46} {mc 3 0.55}}
+    {liv m2   B {c 2 -0.46} 1.535 2.225}
+    {li  m2   B 1.535 {c 2 -0.46} {h 2 Bp}}
+    {liv m2   B {c 3 0.55} 0.97 2.225}
+    {li  m2   B 0.97  {c 3 0.55} {h 3 Bn}}
+    {m1  clkb B 0.495 {mc 2 -0.46} {sd 6 l n}}
+    {liv clkb B {c 2 -0.46} 0.495 0.97}
+    {li  clkb B 0.97  {c 2 -0.46} {h 1 Bn}}
+    {m1  clkb B 0.97  {h 5 Bn} {sd 6 l n}}
+    {m1  clkp B 1.485 {h 4 Bn} {sd 5 r n}}
+    {m1  s1   T 1.165 {h 0 Tn} {sd 2 r n} {h 5 Tn}}
+    {m1  s2   T 1.535 {h 3 Tp} {sd 5 r n}}
+    {m1  s2   T 0.495 {mc 2 -0.46} {sd 5 r n}}
+    {liv s2   T {c 2 -0.46} 0.495 0.97}
+    {li  s2   T 0.97  {c 2 -0.46} {h 2 Tn}}
+    {m1  m2   T 2.225 {mc 2 -0.46} {mc 3 0.55}}
+    {liv m2   T {c 2 -0.46} 1.535 2.225}
+    {li  m2   T 1.535 {c 2 -0.46} {h 2 Tp}}
+    {liv m2   T {c 3 0.55} 0.97 2.225}
+    {li  m2   T 0.97  {c 3 0.55} {h 3 Tn}}
 }
-# pin shapes (li1) in um, y for the half named: each covers a point of the li1 grid
-# (x = 0.23 + 0.46k, y = 0.17 + 0.34k) with room for an mcon.
+# pin shapes (li1) {NAME HALF x1 y1 x2 y2}, y for the half named: each holds an mcon on a
+# point of the li1 grid (x = 0.23 + 0.46k, y = 0.17 + 0.34k)
 dict set r pins {
-    {CLK B 0.135 0.90 0.465 1.615}
-    {D   B 2.905 0.90 3.385 1.615}
-    {Q   T 0.605 0.27 0.855 0.73}
+    {CLK B 4.575 1.105 4.915 1.275}
+    {D   B 1.525 0.765 1.695 1.135}
+    {Q   T 0.145 1.105 0.365 1.275}
 }

@@ -23,10 +23,10 @@
 .subckt dff_1 CLK D VGND VNB VPB VPWR Q
 * I1: clkb = !CLK
 XMmn_clk_1 clkb CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMmp_clk_1 clkb CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.60 l=0.15
+XMmp_clk_1 clkb CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 * I2: clkp = !clkb
 XMmn_clk_2 clkp clkb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMmp_clk_2 clkp clkb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.60 l=0.15
+XMmp_clk_2 clkp clkb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 * T1: m1 = !D while CLK low (enable devices on the rail side, data devices on the output side)
 XMmp_in_1 a1 clkp VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.59 l=0.15
 XMmp_in_2 m1 D a1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.59 l=0.15
@@ -34,12 +34,12 @@ XMmn_in_1 m1 D b1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMmn_in_2 b1 clkb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * I3: m2 = !m1
 XMmn_m_1 m2 m1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMmp_m_1 m2 m1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMmp_m_1 m2 m1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.59 l=0.15
 * T2: m1 = !m2 while CLK high (keeper)
-XMmp_fb_1 a2 clkb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMmp_fb_2 m1 m2 a2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMmn_fb_1 m1 m2 b2 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XMmn_fb_2 b2 clkp VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+XMmp_fb_1 a2 clkb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.59 l=0.15
+XMmp_fb_2 m1 m2 a2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.59 l=0.15
+XMmn_fb_1 m1 m2 b2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMmn_fb_2 b2 clkp VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * T3: s1 = !m2 while CLK high
 XMmp_s_1 a3 clkb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.59 l=0.15
 XMmp_s_2 s1 m2 a3 VPB sky130_fd_pr__pfet_01v8_hvt w=0.59 l=0.15
@@ -47,13 +47,13 @@ XMmn_s_1 s1 m2 b3 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMmn_s_2 b3 clkp VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * I4: s2 = !s1
 XMmn_s2_1 s2 s1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMmp_s2_1 s2 s1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMmp_s2_1 s2 s1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.59 l=0.15
 * T4: s1 = !s2 while CLK low (keeper)
-XMmp_fb_3 a4 clkp VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMmp_fb_4 s1 s2 a4 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMmn_fb_3 s1 s2 b4 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XMmn_fb_4 b4 clkb VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+XMmp_fb_3 a4 clkp VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.59 l=0.15
+XMmp_fb_4 s1 s2 a4 VPB sky130_fd_pr__pfet_01v8_hvt w=0.59 l=0.15
+XMmn_fb_3 s1 s2 b4 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMmn_fb_4 b4 clkb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * I5: Q = !s1
-XMmn_out_1 Q s1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMmp_out_1 Q s1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMmn_out_1 Q s1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.60 l=0.15
+XMmp_out_1 Q s1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.89 l=0.15
 .ends dff_1

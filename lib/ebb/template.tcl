@@ -1,65 +1,65 @@
-# template.tcl -- the double-height cell template and the drawing primitives of ebb-scan.
+# template.tcl -- the double-height cell template (v2, dense rows) and its drawing primitives.
 #
 # The template (the ebb-scan specification, paragraph "Under these commands"):
 #   height 5.44 um; VGND met1 rails centred on y = 0 and y = 5.44, VPWR met1 rail centred
 #   on y = 2.72, all 0.48 um wide; width a multiple of the SITE ebbdbl (0.46 x 5.44).
-#   Bottom half (B): nfets near y = 0, pfets near the middle rail.  Top half (T): the same
-#   rows mirrored about y = 2.72.  Every y below is given for the bottom half and mirrored
-#   (y -> 5.44 - y) for the top half.
+#   Four device rows: bottom half (B) nfets near y = 0 and pfets near the middle rail; top
+#   half (T) the same rows mirrored about y = 2.72.  Every y below is given for the bottom
+#   half and mirrored (y -> 5.44 - y) for the top half.
 #
-# A cell is drawn as columns of one nfet over one pfet (each a magic::gencell device,
-# nf = 1, L = 0.15), on a 1.00 um pitch.  A column is one of:
-#   inv  common gate; the S/D on side `out` of both devices joined by a vertical li1 strip
-#        (the output); the other side to the rails.
-#   tb   common gate; like inv, but the other side joins the neighbouring ta column
-#        (a tristate's data devices).
-#   ta   separate gates gn (nfet) and gp (pfet); one side (`br`) joins the tb column,
-#        the other goes to the rails (a tristate's clock-gated devices).
-# Gate contacts are licon on a poly head beside the gate, on the side `pad`; nets between
-# columns run on met1 tracks t0..t3 (y below), with met2 spines between the halves.
+# Each row is a chain of magic::gencell devices (nf = 1, L = 0.15) on a column grid common
+# to the four rows.  Neighbours in a row share a source/drain region: contacted where the
+# node is wired, bare (no contact: gencell's drain_proc hook) inside a series stack, and a
+# diffusion break only where the neighbouring nodes differ.  nfets are bottom-aligned at
+# nd_bot, pfets top-aligned at pd_top, so every W step falls on the gate-contact side.
+# A column's gate poly runs through every neighbouring row whose gate is the same net, under
+# the middle rail too; each poly segment has at least one gate contact (licon on a poly
+# head) in the zone between an nfet row and a pfet row.
 
 namespace eval ebb::t {
     # all numbers in um
     variable H      5.44
     variable site   0.46
     variable rail_w 0.48
-    variable pitch  1.00      ;# column pitch
-    variable x0     0.55      ;# x of column 0's gate centre
-    variable nd_bot 0.29      ;# bottom edge of every nfet diffusion (bottom half)
-    variable pd_top 2.445     ;# top edge of every pfet diffusion (bottom half)
-    variable wn_max 0.42      ;# widest nfet the template's channel allows
-    variable wp_max 0.64      ;# widest pfet the template's channel allows
-    # widest pfet in a ta column: its gate contact (licon top at 1.615) must stay 0.235 um
-    # from the pfet diffusion (Magic's licon.9 + psdm.5a), so the diffusion starts at 1.85
-    variable wp_max_ta 0.59
     variable L      0.15
-    # met1 tracks (centre y, bottom half)
-    variable track  {t0 0.52 t1 0.985 t2 1.53 t3 2.20}
-    # licon of the gate contacts: y range (bottom half)
-    variable licn   {0.90 1.07}
-    variable licp   {1.445 1.615}
-    # li1 gate pads: y ranges (bottom half)
-    variable padn   {0.90 1.15}
-    variable padp   {1.365 1.615}
-    variable padc   {0.90 1.615}
-    # poly heads around the licon: y ranges (bottom half)
-    variable headn  {0.82 1.15}
-    variable headp  {1.365 1.695}
+    variable nd_bot 0.275     ;# bottom edge of every nfet diffusion (bottom half)
+    variable pd_top 2.445     ;# top edge of every pfet diffusion (bottom half)
+    # W ranges of the template: nfets 0.36 (the specification's least) to 0.65 um, pfets
+    # 0.42 to 1.00 um, in gencell's 0.01 um steps.  Wide devices leave less room for the
+    # gate contacts of their column and its neighbours: a recipe places those contacts,
+    # and the cell's DRC gate judges them.
+    variable wn_min 0.36
+    variable wn_max 0.65
+    variable wp_min 0.42
+    variable wp_max 1.00
+    # device geometry of magic::gencell (nf = 1, L = 0.15), measured on its cells
+    variable sd_dx  0.22      ;# gate centre to S/D contact centre
+    variable dhalf  0.365     ;# gate centre to diffusion end
+    variable bare_dx 0.145    ;# a bare-drain cell's origin lies this far right of its gate
+    # column pitches (gate centre to gate centre) by the kind of node between two devices
+    variable p_bare   0.36    ;# shared bare node (gencell bare drains overlapped; 0.355 gives poly.2)
+    variable p_cont   0.44    ;# shared contacted node, equal W (contacts coincide)
+    variable p_step   0.515   ;# shared contacted node with a W step (../shared/tool-facts.md)
+    variable p_shmax  0.72    ;# widest pitch at which the two diffusions still overlap
+    variable p_break  1.00    ;# diffusion break: 0.365 + 0.27 (diff spacing) + 0.365
+    variable edge     0.50    ;# cell edge to the nearest gate centre (diffusion 0.135 from the edge)
     # implant, well and marker bands (bottom half; mirrored for the top)
-    variable nwell_y {1.305 4.135}
-    variable nsdm_y  {-0.19 1.015}
-    variable psdm_y  {1.355 4.085}
-    variable hvtp_y  {1.25 4.19}
-    # npc band holding every gate contact, run to the cell edges as the kit's cells run
-    # theirs, so that a neighbour's npc never lands within npc.2's 0.27 um of ours.
-    # It keeps 0.09 um from the nearest gates (ndiff top 0.71, pdiff bottom 1.805).
-    variable npc_y   {0.80 1.715}
+    variable nwell_y {1.235 4.205}
+    variable nsdm_y  {-0.19 1.05}
+    variable psdm_y  {1.32 4.12}
+    variable hvtp_y  {1.235 4.205}
 }
 
 # ebb::t::iu -- um to Magic internal units (0.005 um with the sky130A magscale).
 #   v: a length in um; result: integer internal units
 proc ebb::t::iu {v} {
     return [expr {int(round($v / 0.005))}]
+}
+
+# ebb::t::g -- snap a length to the 0.005 um grid.
+#   v: um; result: um on the grid
+proc ebb::t::g {v} {
+    return [expr {round($v / 0.005) * 0.005}]
 }
 
 # ebb::t::my -- mirror a bottom-half y into half h.
@@ -84,29 +84,20 @@ proc ebb::t::paint {layer h x1 y1 x2 y2} {
     uplevel #0 [list paint $layer]
 }
 
-# ebb::t::colx -- x of a column's gate centre.
-#   c: column index; result: x in um
-proc ebb::t::colx {c} {
-    variable x0
-    variable pitch
-    return [expr {$x0 + $c * $pitch}]
+# ebb::t::bare_drain -- gencell drain_proc hook: draw no contact on the drain side, so the
+# drain is bare diffusion (an uncontacted node inside a series stack).
+#   parameters: gencell's parameter dict; result: an extent box for gencell (the current box)
+proc ebb::t::bare_drain {parameters} {
+    return [sky130::getbox]
 }
 
-# ebb::t::ty -- y of a met1 track in the bottom half.
-#   t: t0..t3; result: y in um
-proc ebb::t::ty {t} {
-    variable track
-    if {![dict exists $track $t]} {error "ebb: unknown track '$t' (tracks: [dict keys $track])"}
-    return [dict get $track $t]
-}
-
-# ebb::t::device -- make one gencell device and place it.
-#   cell: parent cell; name: instance/device name (e.g. XMmn_clk_1); type: n or p
-#   w: width in um; x, y: centre of the device in the cell (um)
-#   result: the child cell's name
-# The device cell is named <cell>_<name>; it keeps gencell's parameters as properties.
-proc ebb::t::device {cell name type w x y} {
+# ebb::t::device -- make one gencell device and place it with its gate centre at (x, y).
+#   cell: parent cell; name: device name (e.g. XMmn_clk_1); type: n or p; w: width in um
+#   bare: none, l or r (the side whose S/D is bare)
+#   result: the child cell's name, <cell>_<name>; it keeps gencell's parameters as properties
+proc ebb::t::device {cell name type w x y bare} {
     variable L
+    variable bare_dx
     if {$type eq "n"} {
         set dev sky130::sky130_fd_pr__nfet_01v8
         set gt scnfet
@@ -114,13 +105,21 @@ proc ebb::t::device {cell name type w x y} {
         set dev sky130::sky130_fd_pr__pfet_01v8_hvt
         set gt scpfethvt
     }
+    set extra {}
+    if {$bare ne "none"} {lappend extra drain_proc ::ebb::t::bare_drain}
     set c [magic::gencell_makecell $dev w $w wmin 0.36 l $L nf 1 m 1 guard 0 \
-               viasrc 0 viadrn 0 viagate 0 gate_type $gt topc 0 botc 0]
+               viasrc 0 viadrn 0 viagate 0 gate_type $gt topc 0 botc 0 {*}$extra]
     set new ${cell}_$name
     cellname rename $c $new
     load $cell
     box values 0 0 0 0
-    getcell $new child 0 0 parent [iu $x] [iu $y]
+    # gencell draws the drain on the left; a bare right side is the same cell flipped
+    switch -- $bare {
+        none {getcell $new child 0 0 parent [iu $x] [iu $y]}
+        l    {getcell $new child 0 0 parent [iu [expr {$x + $bare_dx}]] [iu $y]}
+        r    {getcell $new h child 0 0 parent [iu [expr {$x - $bare_dx}]] [iu $y]}
+        default {error "ebb: bare side must be none, l or r, got '$bare'"}
+    }
     identify $name
     select clear
     return $new
