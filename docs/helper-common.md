@@ -5,20 +5,22 @@ draws, extracts, characterises and routes double-height (5.44 um) flip-flops for
 Read first: ../shared/reference/INDEX.md, ../shared/reference/specification.txt (the user's own text:
 cite it in files only by title and paragraph first words, e.g. 'the ebb-scan specification, paragraph "CI must
 run this check"', never by file name), ../shared/tool-facts.md (traps found by running the tools here), and
-docs/layout-of-the-project.md (our conventions: paths, names, ports, corners). The open issue is
-printed by the command `issues show 2`; read it: it is the acceptance text.
+docs/layout-of-the-project.md (our conventions: paths, names, ports, corners). The open issue is printed by
+the command `issues show N` (the brief names N); read it: it is the acceptance text.
 
 Registry rules (binding):
 - Registries: ask one only for packages that the project imports, never for another project's source or test data.
 - What was refused is not asked for again by another name, route or site.
 
 Other binding rules:
-- The machine has 8 cores shared by 5 sessions: run at most 2 heavy jobs at once; one thread per ngspice run;
-  fixed seeds; limits by count (iterations, bisection steps), never by seconds.
+- The machine has 8 cores shared by several sessions: run at most 2 heavy jobs at once; one thread per ngspice
+  run; fixed seeds; limits by count (iterations, bisection steps), never by seconds.
+- Use a build folder of your own (the brief names it: `make BUILD=/tmp/<you>/build ...`, `EBB_BUILD=...`), never
+  /work/main/build, so that sessions do not overwrite each other's runs.
 - Never write under $PDK_ROOT. Magic: `extract path DIR` before `extract all`; run Magic with
   `</dev/null` and catch every Tcl error with `exit 1` (Magic exits 0 after a Tcl error).
 - Commit only sources, small LEF/Liberty/Verilog/CDL files and short reports. Never GDS, .ext, .spef, .def, .log,
-  waveforms (build/ is git-ignored: put every generated file under build/).
+  waveforms (build/ is git-ignored: put every generated file under a build folder).
 - No device is painted by hand; no kit cell is copied or renamed (only the kit's tap cell, as a neighbour, and kit
   cells as neighbours/logic in test contexts and the block).
 - Never waive a rule or loosen a check to pass; never make the design weaker so that a fault gets caught.
@@ -42,7 +44,7 @@ Other binding rules:
   there, say so in your final report.
 - CI budget: the whole `.ci/run` must end within 60 minutes on 2-8 cores; your part's tests should take a few
   minutes at most (say how long they took).
-- Make: the top Makefile includes `mk/*.mk`; your part owns its own `mk/<part>.mk` with its targets. Each
-  target's output goes to build/<cell>/<step>/. Use `$(PDK_ROOT)` and fail clearly if it is unset.
+- Make: the top Makefile includes `mk/*.mk`; each part owns its own `mk/<part>.mk` with its targets. Each
+  target's output goes to <build>/<cell>/<step>/. Use `$(PDK_ROOT)` and fail clearly if it is unset.
 - When you finish, reply with: what you built (files), what you ran and its results (times), what is left
   unmet and why (also in unmet/<area>.txt), and anything you need from other parts.
