@@ -10,6 +10,7 @@ Prints one fact a line, as Tcl list words:
                                square (0.17 um) centred on an li1 grid point (x=0.23+0.46k,
                                y=0.17+0.34k) lies inside the li1 (67/20) under the text
   toplayer L/D                 each layer with shapes in the top cell itself (not in subcells)
+  layer L/D                    each layer with shapes anywhere in the cell (subcells included)
   children N                   number of child cells
 """
 import sys
@@ -76,4 +77,8 @@ for li in ly.layer_indexes():
     if not c.shapes(li).is_empty():
         info = ly.get_info(li)
         print("toplayer %d/%d" % (info.layer, info.datatype))
+for li in ly.layer_indexes():
+    if not db.Region(c.begin_shapes_rec(li)).is_empty():
+        info = ly.get_info(li)
+        print("layer %d/%d" % (info.layer, info.datatype))
 print("children %d" % c.child_cells())
