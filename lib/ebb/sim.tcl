@@ -533,6 +533,29 @@ proc ebb::sim_::constraint {s cfg kind dir cs ds} {
     return [dict create value [dict get $b value] fail [dict get $b fail] dref $dref calls [dict get $b calls]]
 }
 
+# ebb::sim_::settle -- add flat points after each ramp of a PWL point list.
+#   pts: {t v t v ...} as ebb::sim_::pwl writes it (t in s); dt: spacing in ns; n: points per ramp
+#   result: the list with, after each ramp's end, n points dt apart at the ramp's level (those that
+#   fall before the next ramp starts)
+proc ebb::sim_::settle {pts dt n} {
+    set out {}
+    set m [llength $pts]
+    for {set i 0} {$i < $m} {incr i 2} {
+        set t [lindex $pts $i]; set v [lindex $pts [expr {$i + 1}]]
+        lappend out $t $v
+        # a ramp ends where the level differs from the point before
+        if {$i >= 2 && $v != [lindex $pts [expr {$i - 1}]]} {
+            set next [expr {$i + 2 < $m ? [lindex $pts [expr {$i + 2}]] : 1e99}]
+            for {set k 1} {$k <= $n} {incr k} {
+                set tk [expr {$t + $k * $dt * 1e-9}]
+                if {$tk >= $next - 1e-15} break
+                lappend out [format %.6e $tk] $v
+            }
+        }
+    }
+    return $out
+}
+
 # ebb::sim_::leakage_run -- static supply power (nW) in each (CLK, D, Q) state.
 #   One long transient; each state is held leak_hold ns and the supply current is read 0.9 of the
 #   way through the hold, at the last time point not after that.
@@ -558,7 +581,13 @@ proc ebb::sim_::leakage_run {s cfg} {
         if {$state ne ""} {lappend marks $state [expr {$t - 0.1 * $hold}] [expr {[string first !Q $state] < 0}]}
     }
     set tstop [expr {$t}]
-    set w [tran $s [pwl 0 $ce] [pwl 0 $de] [dict get $cfg con_load] $tstop [expr {$H / 500.0}] [expr {$H / 500.0}]]
+    # The holds are long and their time step coarse; each edge is followed by flat PWL points
+    # 0.02 ns apart for 1 ns, so that ngspice steps finely through the clock edge.  Without them
+    # the dense dff_1 (commit 1ae9090) lost its state at the falling CLK edge at ss, while a
+    # transient with a 1 ps step held it.
+    set clk [settle [pwl 0 $ce] 0.02 50]
+    set dat [settle [pwl 0 $de] 0.02 50]
+    set w [tran $s $clk $dat [dict get $cfg con_load] $tstop [expr {$H / 500.0}] [expr {$H / 500.0}]]
     set tt [dict get $w t]; set q [dict get $w q]; set i [dict get $w ivdd]
     set out {}
     foreach {state tm qhigh} $marks {
