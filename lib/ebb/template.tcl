@@ -35,7 +35,7 @@ namespace eval ebb::t {
     # device geometry of magic::gencell (nf = 1, L = 0.15), measured on its cells
     variable sd_dx  0.22      ;# gate centre to S/D contact centre
     variable dhalf  0.365     ;# gate centre to diffusion end
-    variable bare_dx 0.145    ;# a bare-drain cell's origin lies this far right of its gate
+    variable bare_dx 0.0      ;# a bare-drain cell's origin lies this far right of its gate
     # column pitches (gate centre to gate centre) by the kind of node between two devices
     variable p_bare   0.36    ;# shared bare node (gencell bare drains overlapped; 0.355 gives poly.2)
     variable p_cont   0.44    ;# shared contacted node, equal W (contacts coincide)
@@ -85,10 +85,26 @@ proc ebb::t::paint {layer h x1 y1 x2 y2} {
 }
 
 # ebb::t::bare_drain -- gencell drain_proc hook: draw no contact on the drain side, so the
-# drain is bare diffusion (an uncontacted node inside a series stack).
-#   parameters: gencell's parameter dict; result: an extent box for gencell (the current box)
+# drain is bare diffusion (an uncontacted node inside a series stack, or the side of a widened
+# shared node that the neighbour's contact serves).  gencell has painted the diffusion already;
+# the hook returns its extent, so that gencell's well and implant cover the bare side too (with
+# the gate's extent only, the bare p diffusion lay outside the device cell's nwell, and Magic
+# read it back from GDS as a p tap).
+#   parameters: gencell's parameter dict; result: the bare drain's extent (gencell's box units)
 proc ebb::t::bare_drain {parameters} {
-    return [sky130::getbox]
+    set w [dict get $parameters w]
+    set l [dict get $parameters l]
+    set ext [dict get $parameters diff_extension]
+    set dside [dict get $parameters dside]
+    pushbox
+    # from the point at the device centre: the drain diffusion, gate edge to diffusion end
+    box grow n [expr {$w / 2.0}]um
+    box grow s [expr {$w / 2.0}]um
+    box move $dside [expr {$l / 2.0}]um
+    box grow $dside ${ext}um
+    set r [sky130::getbox]
+    popbox
+    return $r
 }
 
 # ebb::t::device -- make one gencell device and place it with its gate centre at (x, y).
