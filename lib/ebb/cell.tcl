@@ -396,7 +396,8 @@ proc ebb::cell_::_draw {family p} {
     set iw [ebb::t::iu $W]
     set mirror {{y} {list [expr {5.44 - [lindex $y 1]}] [expr {5.44 - [lindex $y 0]}]}}
     foreach {lay ys} [list NSDM [list $::ebb::t::nsdm_y [apply $mirror $::ebb::t::nsdm_y]] \
-                          PSDM [list $::ebb::t::psdm_y] HVTP [list $::ebb::t::hvtp_y]] {
+                          PSDM [list $::ebb::t::psdm_y] HVTP [list $::ebb::t::hvtp_y] \
+                          NPC [list $::ebb::t::npc_y [apply $mirror $::ebb::t::npc_y]]] {
         set v {}
         foreach y $ys {lappend v 0 [ebb::t::iu [lindex $y 0]] $iw [ebb::t::iu [lindex $y 1]]}
         property MASKHINTS_$lay [join $v " "]

@@ -24,14 +24,16 @@ namespace eval ebb::t {
     variable L      0.15
     variable nd_bot 0.275     ;# bottom edge of every nfet diffusion (bottom half)
     variable pd_top 2.445     ;# top edge of every pfet diffusion (bottom half)
-    # W ranges of the template: nfets 0.36 (the specification's least) to 0.65 um, pfets
-    # 0.42 to 1.00 um, in gencell's 0.01 um steps.  Wide devices leave less room for the
-    # gate contacts of their column and its neighbours: a recipe places those contacts,
-    # and the cell's DRC gate judges them.
+    # W ranges of the template: nfets 0.36 (the specification's least) to 0.61 um, pfets
+    # 0.42 to 0.96 um, in gencell's 0.01 um steps.  The kit's implant and well edges (below)
+    # set the upper limits: nsdm encloses n diffusion by 0.125 (0.275 + 0.61 + 0.125 <= 1.015),
+    # psdm and nwell enclose p diffusion by 0.125 and 0.18 (2.445 - 0.96 - 0.125 >= 1.355).
+    # Wide devices leave less room for the gate contacts of their column and its neighbours:
+    # a recipe places those contacts, and the cell's DRC gate judges them.
     variable wn_min 0.36
-    variable wn_max 0.65
+    variable wn_max 0.61
     variable wp_min 0.42
-    variable wp_max 1.00
+    variable wp_max 0.96
     # device geometry of magic::gencell (nf = 1, L = 0.15), measured on its cells
     variable sd_dx  0.22      ;# gate centre to S/D contact centre
     variable dhalf  0.365     ;# gate centre to diffusion end
@@ -43,11 +45,19 @@ namespace eval ebb::t {
     variable p_shmax  0.72    ;# widest pitch at which the two diffusions still overlap
     variable p_break  1.00    ;# diffusion break: 0.365 + 0.27 (diff spacing) + 0.365
     variable edge     0.50    ;# cell edge to the nearest gate centre (diffusion 0.135 from the edge)
-    # implant, well and marker bands (bottom half; mirrored for the top)
-    variable nwell_y {1.235 4.205}
-    variable nsdm_y  {-0.19 1.05}
-    variable psdm_y  {1.32 4.12}
-    variable hvtp_y  {1.235 4.205}
+    # implant, well and marker bands (bottom half; mirrored for the top), at the y of the kit's
+    # own cells (e.g. inv_1: nwell from 1.305, nsdm to 1.015, psdm from 1.355, hvtp from 1.25,
+    # npc 0.975 to 1.345), edge to edge, so that they meet a kit neighbour's bands without a
+    # sliver (the kit's KLayout deck, nsdm.1, psdm.1, npc.2, nwell.2a)
+    variable nwell_y {1.305 4.135}
+    variable nsdm_y  {-0.19 1.015}
+    variable psdm_y  {1.355 4.085}
+    variable hvtp_y  {1.25 4.19}
+    variable npc_y   {0.975 1.345}
+    # gencell's well surround of a pfet (its ruleset's sub_surround 0.18 is counted from the
+    # gate poly's end, 0.31 um past the diffusion): the cell's nwell band, not the device's,
+    # encloses the diffusion by the kit's 0.18 um
+    variable p_well_surround 0.05
 }
 
 # ebb::t::iu -- um to Magic internal units (0.005 um with the sky130A magscale).
@@ -121,8 +131,10 @@ proc ebb::t::device {cell name type w x y bare} {
         set dev sky130::sky130_fd_pr__pfet_01v8_hvt
         set gt scpfethvt
     }
+    variable p_well_surround
     set extra {}
     if {$bare ne "none"} {lappend extra drain_proc ::ebb::t::bare_drain}
+    if {$type eq "p"} {lappend extra sub_surround $p_well_surround}
     set c [magic::gencell_makecell $dev w $w wmin 0.36 l $L nf 1 m 1 guard 0 \
                viasrc 0 viadrn 0 viagate 0 gate_type $gt topc 0 botc 0 {*}$extra]
     set new ${cell}_$name
