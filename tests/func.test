@@ -8,6 +8,9 @@
 # func-run-*    the real runs: ngspice (tt, ss) on the parasitic netlist of dff_1 against
 #               iverilog on views/dff_1.v; a missing or garbled netlist must fail; a clock
 #               too fast for ss alone fails ss alone.
+# func-fault-*  the planted layout faults tests/faults/sim-*.patch (D and CLK pins swapped,
+#               the storage node m1 cut) in a copy of the tree: the gate fails at both
+#               corners on the samples each fault predicts.
 
 source [file join [file dirname [info script]] lib common.tcl]
 
@@ -236,6 +239,84 @@ test func-run-3.1 {at a 1.6 ns clock period (fast-1600.stim) ss alone fails whil
         [file join $::funct::root tests cases func fast-1600.stim] tt ss]
     list [lindex $r1 0] [lindex $r2 0] [funct::corner [lindex $r2 1] tt] [funct::corner [lindex $r2 1] ss]
 } -result {0 1 ok FAIL}
+
+# ---- planted faults of the layout (tests/faults/sim-*.patch), each applied to a copy of the
+# tree, the cell built there and judged by `make func`.  Their LVS side is in tests/lvs.test.
+# funct::faultrun -- result {exitcode PASS|FAIL output} of `make func` in a patched copy.
+proc funct::faultrun {patch} {
+    set t [ebbtest::copy_tree [file join tests faults $patch]]
+    lassign [ebbtest::run make -C $t BUILD=[file join $t build] cells rc] rc out
+    if {$rc} {error "make cells rc failed in the copy: [string range $out end-2000 end]"}
+    lassign [ebbtest::run make -C $t BUILD=[file join $t build] func] rc out
+    return [list $rc [funct::verdict $out] $out]
+}
+# funct::wrong -- the gate's failing samples at corner C: {EDGE READ EXPECTED} each; a failing
+# sample of another kind (undecided level, missing, not a number) gives {EDGE other}.
+proc funct::wrong {out c} {
+    set r {}
+    foreach l [split $out \n] {
+        if {[regexp "^corner $c: Q edge (\\d+): \\S+ V reads (\[01\]), Verilog gives (\[01\]) FAIL\$" $l - k a b]} {
+            lappend r [list $k $a $b]
+        } elseif {[regexp "^corner $c: Q edge (\\d+):.*FAIL\$" $l - k]} {
+            lappend r [list $k other]
+        }
+    }
+    return $r
+}
+# funct::rows -- D for each edge of the fixed stimulus (read here, not through the flow).
+proc funct::rows {} {
+    set fh [open [file join $::funct::root tests cases func dff_1.stim]]
+    set d {}
+    foreach l [split [read $fh] \n] {if {[lindex $l 0] eq "row"} {lappend d [lindex $l 1]}}
+    close $fh
+    return $d
+}
+
+# With CLK and D swapped on the pins, the flop's clock pin gets D and its data pin gets CLK.
+# D rises only at k*P + P/8 (rows 0 -> 1: edges 4, 10, 12, 15), when CLK is low, so from edge 4
+# on Q holds 0: every edge k >= 4 with D = 1 reads 0 where the model gives 1, and no other edge
+# k >= 4 fails.  Before edge 4 Q keeps the state it powered up in: edges 0-3 all fail
+# (reading 1 where the model gives 0) or none does.
+test func-fault-1.1 {CLK and D pins swapped in the layout: the gate fails at tt and ss on the samples the swap predicts} -body {
+    lassign [funct::faultrun sim-lay-swap-dclk.patch] rc last out
+    set rows [funct::rows]
+    set want {}
+    for {set k 4} {$k < [llength $rows]} {incr k} {
+        if {[lindex $rows $k] == 1} {lappend want [list $k 0 1]}
+    }
+    set r [list [expr {$rc != 0}] [string match FAIL* $last]]
+    foreach c {tt ss} {
+        set late {}; set early {}
+        foreach w [funct::wrong $out $c] {
+            if {[lindex $w 0] >= 4} {lappend late $w} else {lappend early $w}
+        }
+        lappend r $c [expr {$late eq $want}] \
+            [expr {$early in [list {} {{0 1 0} {1 1 0} {2 1 0} {3 1 0}}]}] [llength $want]
+    }
+    set r
+} -result {1 1 tt 1 1 9 ss 1 1 9}
+
+# With m1 cut from I3's gates, D cannot reach m2, so Q cannot follow D: every sample reads one
+# level L, and the failing samples are exactly the edges where D differs from L.
+test func-fault-1.2 {the master's storage node m1 cut: the gate fails at tt and ss, Q stuck at one level} -body {
+    lassign [funct::faultrun sim-lay-cut-m1.patch] rc last out
+    set rows [funct::rows]
+    set r [list [expr {$rc != 0}] [string match FAIL* $last]]
+    foreach c {tt ss} {
+        set wr [funct::wrong $out $c]
+        set levels [lsort -unique [lmap w $wr {lindex $w 1}]]
+        set ok 0
+        if {[llength $levels] == 1 && $levels in {0 1}} {
+            set want {}
+            for {set k 0} {$k < [llength $rows]} {incr k} {
+                if {[lindex $rows $k] != $levels} {lappend want [list $k $levels [lindex $rows $k]]}
+            }
+            set ok [expr {$wr eq $want}]
+        }
+        lappend r $c $ok [expr {[llength $wr] > 0}]
+    }
+    set r
+} -result {1 1 tt 1 1 ss 1 1}
 
 # keep the scratch folders only when something failed
 if {$::tcltest::numTests(Failed) == 0} {file delete -force [ebbtest::tmpdir]}

@@ -3,11 +3,17 @@
 #
 # lvs-extract-*  ebb::extract's arguments and output (run in Magic on a copy of the built cell)
 # lvs-gate-*     the gate on a clean copy of the tree, then on its inputs removed or garbled
+# lvs-tol-*      netgen's W and L tolerance, measured on one-device netlists (the arithmetic
+#                the fault patches state)
 # lvs-fault-*    each planted fault applied to a copy of the tree, built with `make cells`
-#                and judged with `make lvs`, `make rc` and, where the acceptance text asks,
-#                `make func` (ngspice at tt and ss against views/dff_1.v).
-# Expected answers come from the acceptance text of issue 2 and from netgen's 1 % tolerance in
-# the kit's sky130A_setup.tcl ({w 0.01} {l 0.01}), not from the code under test.
+#                and judged with `make lvs`, `make rc` and, for the drawn W cases, `make func`
+#                (ngspice at tt and ss against views/dff_1.v); each checks the reason LVS
+#                gives (netgen's final line, the property error with its device and value,
+#                the nets or pins netgen reports, the port-order line).  The functional
+#                failures of the sim-* faults are checked in tests/func.test.
+# Expected answers come from the acceptance texts of issues 2 and 5, from the schematic
+# cells/dff_1.spice and from netgen's 1 % tolerance in the kit's sky130A_setup.tcl
+# ({w 0.01} {l 0.01}), not from the code under test.
 
 source [file join [file dirname [info script]] lib common.tcl]
 
@@ -208,61 +214,209 @@ test lvs-gate-2.11 {a layout netlist whose ports are in another order fails on p
     list $rc $pf [string match "FAIL: port order differs*" $v]
 } -result {1 FAIL 1}
 
-# ---- planted faults.  Schematic side: the layout is the clean one, so `make rc` (which
-# does not read the schematic) must still pass; LVS alone fails or, inside the limit, passes.
+# ---- netgen's tolerance, measured on one-device netlists.  The patches' headers state it:
+# with {w 0.01} {l 0.01} in the kit's sky130A_setup.tcl, netgen flags a W or L when
+# |a - b| / ((a + b) / 2) > 0.01 (over the mean of the two values).  Against 0.64 um the mean
+# rule puts the limits at 0.64 * 1.005 / 0.995 = 0.646432 and 0.64 * 0.995 / 1.005 = 0.633632;
+# against 0.15 um at 0.151508 and 0.148507.  A rule over the smaller value would fail 0.64641
+# (1.0016 %) and 0.63366 (1.0005 %), which the mean rule passes (0.9981 %, 0.9956 %).
+# lvst::netgen1 -- one device in each netlist, its property P = A in the first (the layout's
+# place) and B in the second; result pass, FAIL (property errors) or "error: ..." (no match).
+proc lvst::netgen1 {model p a b} {
+    set d [file join [ebbtest::tmpdir] tol[incr lvst::n]]
+    file mkdir $d
+    set other [expr {$p eq "w" ? "l=0.15" : "w=0.42"}]
+    foreach {f name v} [list lay.spice X0 $a sch.spice XM1 $b] {
+        set fh [open [file join $d $f] w]
+        puts $fh ".subckt t A B G BODY\n$name A G B BODY $model $p=$v $other\n.ends t"
+        close $fh
+    }
+    set setup [file join $::env(PDK_ROOT) sky130A libs.tech netgen sky130A_setup.tcl]
+    set rep [file join $d out.txt]
+    ebbtest::run netgen -batch lvs "[file join $d lay.spice] t" "[file join $d sch.spice] t" $setup $rep
+    if {![file isfile $rep]} {return "error: no report"}
+    set fh [open $rep]; set t [read $fh]; close $fh
+    if {![regexp {Final result: Circuits match uniquely\.} $t]} {return "error: no unique match"}
+    return [expr {[regexp {Property errors were found} $t] ? "FAIL" : "pass"}]
+}
+test lvs-tol-1.1 {netgen's W tolerance against 0.64 um is 1 % of the mean, in both orders} -body {
+    set r {}
+    foreach order {ls sl} {
+        foreach v {0.64643 0.64644 0.63364 0.63363 0.64641 0.63366} {
+            if {$order eq "ls"} {set a 0.64; set b $v} else {set a $v; set b 0.64}
+            lappend r [lvst::netgen1 sky130_fd_pr__pfet_01v8_hvt w $a $b]
+        }
+    }
+    set r
+} -result {pass FAIL pass FAIL pass pass pass FAIL pass FAIL pass pass}
+test lvs-tol-1.2 {netgen's L tolerance against 0.15 um is 1 % of the mean, in both orders} -body {
+    set r {}
+    foreach order {ls sl} {
+        foreach v {0.15150 0.15151 0.14851 0.14850} {
+            if {$order eq "ls"} {set a 0.15; set b $v} else {set a $v; set b 0.15}
+            lappend r [lvst::netgen1 sky130_fd_pr__nfet_01v8 l $a $b]
+        }
+    }
+    set r
+} -result {pass FAIL pass FAIL pass FAIL pass FAIL}
+
+# ---- readers of netgen's report (dff_1.lvs.out), for the reason each fault fails
+# lvst::perrs -- property errors: {DEVICE PROP CIRCUIT1 CIRCUIT2} each, DEVICE as netgen names
+# the schematic's instance (without its leading X: XMmp_clk_1 is Mmp_clk_1).
+proc lvst::perrs {rep} {
+    set r {}
+    set dev ""
+    foreach l [split $rep \n] {
+        if {[regexp {^\S+:\S+ vs\. \S+:(\S+):$} $l - d]} {set dev $d; continue}
+        if {$dev ne "" && [regexp {^\s+(\S+) circuit1: (\S+)\s+circuit2: (\S+)} $l - p a b]} {
+            lappend r [list $dev $p $a $b]
+            continue
+        }
+        set dev ""
+    }
+    return $r
+}
+# lvst::nets -- the top cell's net counts {LAYOUT SCHEMATIC} and the schematic nets named in
+# netgen's NET mismatch fragments.
+proc lvst::nets {rep} {
+    set counts {}
+    foreach {- a b} [regexp -all -inline -line {^Number of nets: (\d+)[^|]*\|Number of nets: (\d+)} $rep] {
+        set counts [list $a $b]
+    }
+    set frag {}
+    set in 0
+    foreach l [split $rep \n] {
+        if {[string match "NET mismatches*" $l]} {set in 1; continue}
+        if {$in && [string match "Netlists do not match*" $l]} {set in 0}
+        if {$in && [regexp {\|Net: (\S+)} $l - n]} {lappend frag $n}
+    }
+    return [list $counts [lsort -unique $frag]]
+}
+# lvst::pins -- the top cell's pin pairs netgen marks **Mismatch**: {LAYOUT SCHEMATIC} each.
+proc lvst::pins {rep} {
+    set r {}
+    foreach {- a b} [regexp -all -inline -line {^(\S+)\s+\|(\S+) \*\*Mismatch\*\*\s*$} $rep] {lappend r [list $a $b]}
+    return $r
+}
+# lvst::gateonly -- inner nets (not ports) of an extracted netlist that reach gates alone: for
+# each, the sorted device kinds (n or p) of its gates.  The clean dff_1 has none.
+proc lvst::gateonly {file} {
+    set fh [open $file]; set t [read $fh]; close $fh
+    set use [dict create]
+    set ports {}
+    foreach l [split $t \n] {
+        if {[regexp {^\.subckt\s+\S+\s+(.*)$} $l - ports]} continue
+        if {![regexp {^X} $l]} continue
+        lassign $l - d g s b model
+        set k [expr {[string match *pfet* $model] ? "p" : "n"}]
+        foreach net [list $d $s $b] {dict lappend use $net sd}
+        dict lappend use $g $k
+    }
+    set r {}
+    dict for {net u} $use {
+        if {"sd" ni $u && $net ni $ports} {lappend r [lsort $u]}
+    }
+    return [lsort $r]
+}
+proc lvst::slurp {f} {
+    if {![file isfile $f]} {return ""}
+    set fh [open $f]; set t [read $fh]; close $fh
+    return $t
+}
+
+# ---- planted faults, each applied to a copy of the tree, the cell built there.  Schematic
+# side: the layout is the clean one, so `make rc` (which does not read the schematic) must
+# still pass; LVS alone fails or, inside the limit, passes.
+# lvst::fault -- result dict: lvs PASS|FAIL, items (the gate's item lines), rc PASS|FAIL,
+# func PASS|FAIL (when asked), and, not compared whole: tree, report (netgen's), out.
 proc lvst::fault {patch {func 0}} {
     set t [lvst::tree [file join tests faults $patch]]
     lassign [lvst::gate $t lvs] rc pf out
     set r [list lvs $pf items [lvst::items $out] rc [lindex [lvst::gate $t rc] 1]]
     if {$func} {lappend r func [lindex [lvst::gate $t func] 1]}
+    lappend r tree $t out $out report [lvst::slurp [file join $t build dff_1 3_lvs dff_1.lvs.out]]
     return $r
 }
+# lvst::summary -- the compared part of a fault's result, with its property errors.
+proc lvst::summary {r} {
+    set s [dict remove $r tree out report]
+    dict set s perrs [lvst::perrs [dict get $r report]]
+    return $s
+}
 test lvs-fault-1.1 {two ports swapped in the schematic's .subckt line: LVS alone fails, on port order} -body {
-    lvst::fault lvs-sch-ports.patch
-} -result {lvs FAIL items {netgen ok property ok port FAIL} rc PASS}
-test lvs-fault-1.2 {one device's L 1.07 % longer in the schematic: LVS alone fails, on properties} -body {
-    lvst::fault lvs-sch-l-long-past.patch
-} -result {lvs FAIL items {netgen ok property FAIL port ok} rc PASS}
-test lvs-fault-1.3 {one device's L 0.93 % longer in the schematic: LVS passes} -body {
-    lvst::fault lvs-sch-l-long-inside.patch
-} -result {lvs PASS items {netgen ok property ok port ok} rc PASS}
-test lvs-fault-1.4 {one device's L 1.07 % shorter in the schematic: LVS alone fails} -body {
-    lvst::fault lvs-sch-l-short-past.patch
-} -result {lvs FAIL items {netgen ok property FAIL port ok} rc PASS}
-test lvs-fault-1.5 {one device's L 0.94 % shorter in the schematic: LVS passes} -body {
-    lvst::fault lvs-sch-l-short-inside.patch
-} -result {lvs PASS items {netgen ok property ok port ok} rc PASS}
-test lvs-fault-1.6 {the clock inverter's W 1.02 % wider in the schematic: LVS alone fails} -body {
-    lvst::fault lvs-sch-w-wide-past.patch
-} -result {lvs FAIL items {netgen ok property FAIL port ok} rc PASS}
-test lvs-fault-1.7 {the clock inverter's W 0.98 % wider in the schematic: LVS passes} -body {
-    lvst::fault lvs-sch-w-wide-inside.patch
-} -result {lvs PASS items {netgen ok property ok port ok} rc PASS}
-test lvs-fault-1.8 {the clock inverter's W 1.03 % narrower in the schematic: LVS alone fails} -body {
-    lvst::fault lvs-sch-w-narrow-past.patch
-} -result {lvs FAIL items {netgen ok property FAIL port ok} rc PASS}
-test lvs-fault-1.9 {the clock inverter's W 0.99 % narrower in the schematic: LVS passes} -body {
-    lvst::fault lvs-sch-w-narrow-inside.patch
-} -result {lvs PASS items {netgen ok property ok port ok} rc PASS}
+    set r [lvst::fault lvs-sch-ports.patch]
+    list [lvst::summary $r] [regexp -line {^port order: extracted \{CLK D VGND VNB VPB VPWR Q\} schematic \{D CLK VGND VNB VPB VPWR Q\} FAIL$} [dict get $r out]]
+} -result {{lvs FAIL items {netgen ok property ok port FAIL} rc PASS perrs {}} 1}
+test lvs-fault-1.2 {XMmn_m_1's L 0.1516 in the schematic (1.061 % of the mean): LVS alone fails, on its L} -body {
+    lvst::summary [lvst::fault lvs-sch-l-long-past.patch]
+} -result {lvs FAIL items {netgen ok property FAIL port ok} rc PASS perrs {{Mmn_m_1 l 0.15 0.1516}}}
+test lvs-fault-1.3 {XMmn_m_1's L 0.1515 in the schematic (0.995 %): LVS passes} -body {
+    lvst::summary [lvst::fault lvs-sch-l-long-inside.patch]
+} -result {lvs PASS items {netgen ok property ok port ok} rc PASS perrs {}}
+test lvs-fault-1.4 {XMmn_m_1's L 0.1485 in the schematic (1.005 %): LVS alone fails, on its L} -body {
+    lvst::summary [lvst::fault lvs-sch-l-short-past.patch]
+} -result {lvs FAIL items {netgen ok property FAIL port ok} rc PASS perrs {{Mmn_m_1 l 0.15 0.1485}}}
+test lvs-fault-1.5 {XMmn_m_1's L 0.1486 in the schematic (0.938 %): LVS passes} -body {
+    lvst::summary [lvst::fault lvs-sch-l-short-inside.patch]
+} -result {lvs PASS items {netgen ok property ok port ok} rc PASS perrs {}}
+test lvs-fault-1.6 {XMmp_clk_1's W 0.6465 in the schematic (1.010 %): LVS alone fails, on its W} -body {
+    lvst::summary [lvst::fault lvs-sch-w-wide-past.patch]
+} -result {lvs FAIL items {netgen ok property FAIL port ok} rc PASS perrs {{Mmp_clk_1 w 0.64 0.6465}}}
+test lvs-fault-1.7 {XMmp_clk_1's W 0.6464 in the schematic (0.995 %): LVS passes} -body {
+    lvst::summary [lvst::fault lvs-sch-w-wide-inside.patch]
+} -result {lvs PASS items {netgen ok property ok port ok} rc PASS perrs {}}
+test lvs-fault-1.8 {XMmp_clk_1's W 0.6336 in the schematic (1.005 %): LVS alone fails, on its W} -body {
+    lvst::summary [lvst::fault lvs-sch-w-narrow-past.patch]
+} -result {lvs FAIL items {netgen ok property FAIL port ok} rc PASS perrs {{Mmp_clk_1 w 0.64 0.6336}}}
+test lvs-fault-1.9 {XMmp_clk_1's W 0.6337 in the schematic (0.989 %): LVS passes} -body {
+    lvst::summary [lvst::fault lvs-sch-w-narrow-inside.patch]
+} -result {lvs PASS items {netgen ok property ok port ok} rc PASS perrs {}}
 
 # Layout side: the recipe cells/dff.tcl is patched and the cell rebuilt in the copy.
-test lvs-fault-2.1 {the only contact of a node (XMmp_in_1's gate mcon) removed: LVS fails} -body {
-    dict get [lvst::fault lvs-lay-contact.patch] lvs
-} -result {FAIL}
-test lvs-fault-2.2 {D and CLK swapped in the layout: LVS fails and the functional gate fails} -body {
-    set r [lvst::fault sim-lay-swap-dclk.patch 1]
-    list [dict get $r lvs] [dict get $r func]
-} -result {FAIL FAIL}
-test lvs-fault-2.3 {the master latch's storage node m1 cut: LVS fails and the functional gate fails} -body {
-    set r [lvst::fault sim-lay-cut-m1.patch 1]
-    list [dict get $r lvs] [dict get $r func]
-} -result {FAIL FAIL}
-test lvs-fault-2.4 {the clock inverter's pfet drawn 0.61 um (1.67 % wide): LVS alone fails} -body {
-    lvst::fault lvs-lay-wclk-past.patch 1
-} -result {lvs FAIL items {netgen ok property FAIL port ok} rc PASS func PASS}
-test lvs-fault-2.5 {the clock inverter's pfet drawn 0.59 um (1.69 % narrow): LVS alone fails} -body {
-    lvst::fault lvs-lay-wclk-narrow-past.patch 1
-} -result {lvs FAIL items {netgen ok property FAIL port ok} rc PASS func PASS}
+test lvs-fault-2.0 {the clean layout has no net that reaches gates alone} -body {
+    lvst::gateonly [file join $lvst::clean build dff_1 3_lvs dff_1.spice]
+} -result {}
+test lvs-fault-2.1 {clkp's only mcon to column 4's gates removed: LVS fails, one net more, clkp split} -body {
+    set r [lvst::fault lvs-lay-contact.patch]
+    set rep [dict get $r report]
+    list [lvst::summary $r] [regexp -line {^Final result: Netlists do not match\.$} $rep] [lvst::nets $rep] \
+        [lvst::gateonly [file join [dict get $r tree] build dff_1 3_lvs dff_1.spice]]
+} -result {{lvs FAIL items {netgen FAIL property ok port ok} rc PASS perrs {}} 1 {{22 21} clkp} {{n n p p}}}
+test lvs-fault-2.2 {CLK and D pin shapes swapped: LVS fails on the top-level pins CLK and D; the drawn shapes are unchanged} -body {
+    set r [lvst::fault sim-lay-swap-dclk.patch]
+    set rep [dict get $r report]
+    # the built cell against the clean one: timestamps aside, every line but the labels is the
+    # same, the labels stand at the same places, and a label whose text changed is listed
+    set a [split [lvst::slurp [file join $lvst::clean build dff_1 1_cell dff_1.mag]] \n]
+    set b [split [lvst::slurp [file join [dict get $r tree] build dff_1 1_cell dff_1.mag]] \n]
+    set same [expr {[llength $a] > 10 && [lsearch -all -inline -not -regexp $a {^(timestamp|rlabel) }] eq
+                    [lsearch -all -inline -not -regexp $b {^(timestamp|rlabel) }]}]
+    set la {}; set lb {}
+    foreach l [lsearch -all -inline -regexp $a {^rlabel }] {dict lappend la [lrange $l 0 end-1] [lindex $l end]}
+    foreach l [lsearch -all -inline -regexp $b {^rlabel }] {dict lappend lb [lrange $l 0 end-1] [lindex $l end]}
+    set diffs {}
+    if {[lsort [dict keys $la]] ne [lsort [dict keys $lb]]} {
+        set diffs "labels at other places"
+    } else {
+        dict for {k v} $la {
+            if {[dict get $lb $k] ne $v} {lappend diffs [list $v [dict get $lb $k]]}
+        }
+    }
+    list [lvst::summary $r] [regexp -line {^Final result: Top level cell failed pin matching\.$} $rep] \
+        [lsort [lvst::pins $rep]] $same [lsort $diffs]
+} -result {{lvs FAIL items {netgen FAIL property ok port ok} rc PASS perrs {}} 1 {{CLK D} {D CLK}} 1 {{CLK D} {D CLK}}}
+test lvs-fault-2.3 {the master's storage node m1 cut from I3's gates: LVS fails, one net more, m1 split} -body {
+    set r [lvst::fault sim-lay-cut-m1.patch]
+    set rep [dict get $r report]
+    list [lvst::summary $r] [regexp -line {^Final result: Netlists do not match\.$} $rep] [lvst::nets $rep] \
+        [lvst::gateonly [file join [dict get $r tree] build dff_1 3_lvs dff_1.spice]]
+} -result {{lvs FAIL items {netgen FAIL property ok port ok} rc PASS perrs {}} 1 {{22 21} m1} {{n p}}}
+test lvs-fault-2.4 {XMmp_clk_1 drawn 0.65 um (1.550 % of the mean): LVS alone fails, on its W} -body {
+    lvst::summary [lvst::fault lvs-lay-wclk-past.patch 1]
+} -result {lvs FAIL items {netgen ok property FAIL port ok} rc PASS func PASS perrs {{Mmp_clk_1 w 0.65 0.64}}}
+test lvs-fault-2.5 {XMmp_clk_1 drawn 0.63 um (1.575 % of the mean): LVS alone fails, on its W} -body {
+    lvst::summary [lvst::fault lvs-lay-wclk-narrow-past.patch 1]
+} -result {lvs FAIL items {netgen ok property FAIL port ok} rc PASS func PASS perrs {{Mmp_clk_1 w 0.63 0.64}}}
 
 if {$::tcltest::numTests(Failed) == 0} {file delete -force [ebbtest::tmpdir]}
 cleanupTests
