@@ -40,9 +40,9 @@ foreach {id args pattern} {
     1.5 {dff -drive 1 -l 0.16}             {-l 0.16: L must be 0.15 um}
     1.6 {dff -drive 1 -l 0.14}             {-l 0.14: L must be 0.15 um}
     1.7 {dff -drive 3}                     {-drive 3 is not built}
-    1.8 {dff -drive 1 -w {mp_out 1.01}}    {-w mp_out 1.01: pfet W above the template's 1.00 um}
+    1.8 {dff -drive 1 -w {mp_out 0.97}}    {-w mp_out 0.97: pfet W above the template's 0.96 um}
     1.9 {dff -drive 1 -bogus 1}            {unknown option '-bogus'}
-    1.10 {dff -drive 1 -w {mn_out 0.66}}   {-w mn_out 0.66: nfet W above the template's 0.65 um}
+    1.10 {dff -drive 1 -w {mn_out 0.62}}   {-w mn_out 0.62: nfet W above the template's 0.61 um}
     1.11 {dff -drive 1 -w {mp_in 0.60}}    {the node between them needs the plain pitch}
 } {
     test cell-args-$id "ebb::cell $args is refused with a clear error and writes nothing" -body {
