@@ -1,24 +1,30 @@
 #!/usr/bin/env tclsh
-# 8_report.tcl -- reports/CELL.md: a cell's figures at tt beside the kit's flip-flop.
+# 8_report.tcl -- reports/CELL.md: a cell's figures at tt beside the kit's flip-flop, and the cell's lines
+# of the unmet list (issue 5, "Targets").
 #
-#   tclsh flow/8_report.tcl CELL [-lib FILE] [-kitlib FILE] [-kitcell NAME] [-fair FILE] [-out FILE]
-#   (make report runs it for every cell of CELLS and writes reports/CELL.md)
+#   tclsh flow/8_report.tcl CELL [-lib FILE] [-kitlib FILE] [-kitcell NAME] [-fair FILE] [-out FILE] [-unmet FILE]
+#   (make report runs it for every cell of CELLS and writes reports/CELL.md; for FAIR_CELL, dff_1, it also
+#   writes unmet/report.txt through -unmet; without -unmet no unmet file is written)
 #
-# Reads the committed Liberty views/CELL__tt_025C_1v80.lib (written by ebb::sim, `make char`) and the
-# kit's $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib, and writes area,
-# CLK-to-Q (rise, fall), D setup and hold (rise, fall, the greater of the two), clock energy per cycle
-# (CLK rise_power + fall_power) and the CLK and D pin capacitance of both, at the cell's own table points;
-# the kit's tables are read at the same slew and load (bilinear interpolation between the kit's table
-# points, exact on them).
-# A second table (the fair comparison) puts the cell beside the kit's cell run through the same parasitic
-# extraction (ebb::extract -rc) and the same bench (ebb::sim) at tt. Those kit figures are slow to make
-# (`make report-fair`, flow/8_fair.tcl) and are read here from the committed result file
-# reports/kit_<kit cell>_tt.dict (-fair); it must hold every figure, for the same kit cell, at tt and at
-# the very points this report reads (else: re-run make report-fair).
-# Shortfalls against the kit are printed in the report, never failed. The report names the command and
-# the commit that last changed the Liberty it reads; its text depends only on its inputs.
+# First table: the committed Liberty views/CELL__tt_025C_1v80.lib (written by ebb::sim, `make char`) beside
+# the kit's $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib: area, CLK-to-Q
+# (rise, fall), D setup and hold (rise, fall, the greater of the two), clock energy per cycle (CLK
+# rise_power + fall_power) and the CLK and D pin capacitance, at the cell's own middle table points; the
+# kit's tables are read at the same slew and load (bilinear interpolation between the kit's table points,
+# exact on them).
+# Second table (the same bench): built from the committed result file reports/fair_CELL_tt.dict (-fair)
+# alone. `make report-fair` (flow/8_fair.tcl) made it in one run: CELL drawn from the sources of one commit
+# and the kit's cell from its own layout, both through `ebb::extract -rc`, checks/rc.tcl and `ebb::sim` at
+# tt with the same settings, both read at the same points. Each row shows CELL, the kit cell, the ratio,
+# and, where issue 5 sets one, the target and whether it is met (judged on the unrounded figures). The
+# metastability row says that tau is not measured (ebb::meta is not built, issue 6).
+# -unmet FILE: one line `<item> | <reason>` for each target not met and for tau, with the figures, the
+#   ratio and the run (command, commit, corner) -- the format of checks/unmet.tcl.
+# The report names the commit that last changed the Liberty it reads and the commit of the same-bench run;
+# when the code that made the run's figures (rp::codefiles, as git blobs) or the kit's layout differs now,
+# it says STALE (tests/report.test fails on that). Its text depends only on its inputs.
 # Any missing file, cell, table or attribute, and a missing or garbled result file, is an error (exit 1),
-# never a blank figure; the report is written only when every figure was read.
+# never a blank figure; nothing is written unless every figure was read.
 #
 # flow/8_fair.tcl sources this file for its procs: it sets ::rp::library_only first, and the file then
 # stops before rp::main.
@@ -102,13 +108,15 @@ proc rp::attr {tree cell pat} {
 # rp::greater -- the greater of two numbers (the worst of a setup or hold pair).
 proc rp::greater {a b} {return [expr {$a >= $b ? $a : $b}]}
 
-# rp::figures -- the figures of one cell at the given points (ns, pF, um2, pJ).
+# rp::figures -- the figures of one cell at the given points (ns, pF, um2, pJ): area, cell_rise, cell_fall,
+#   tr_rise, tr_fall (Q transition, at the CLK-to-Q point), setup_rise/fall, hold_rise/fall and their
+#   greater (setup, hold), energy, cap_clk, cap_d.
 #   pt: dict with clk_slew load con_clk_slew con_d_slew pwr_slew
 proc rp::figures {tree cell pt} {
     set f [dict create area [attr $tree $cell area]]
     set p [dict create input_net_transition [dict get $pt clk_slew] total_output_net_capacitance [dict get $pt load]]
-    foreach t {cell_rise cell_fall} {
-        dict set f $t [at [table $tree $cell "pin(Q)/timing(*timing_type=rising_edge*)/$t\(*)"] $p]
+    foreach {k t} {cell_rise cell_rise cell_fall cell_fall tr_rise rise_transition tr_fall fall_transition} {
+        dict set f $k [at [table $tree $cell "pin(Q)/timing(*timing_type=rising_edge*)/$t\(*)"] $p]
     }
     set c [dict create related_pin_transition [dict get $pt con_clk_slew] constrained_pin_transition [dict get $pt con_d_slew]]
     foreach k {setup hold} {
@@ -155,7 +163,7 @@ proc rp::git_commit {root file} {
 }
 
 namespace eval rp {
-    # The rows of both tables: key, name, unit, scale (from um2, ns, pJ, pF), decimals.
+    # The rows of the first table: key, name, unit, scale (from um2, ns, pJ, pF), decimals.
     variable rows {
         area          "Area"                         um2 1    1
         cell_rise     "CLK-to-Q, Q rising"           ps  1000 1
@@ -170,15 +178,89 @@ namespace eval rp {
         cap_clk       "CLK capacitance"              fF  1000 2
         cap_d         "D capacitance"                fF  1000 2
     }
-    # A fair result file (flow/8_fair.tcl writes it): its keys, the keys of its points, its figures
-    # (setup and hold as rise and fall only: the report takes the greater itself), and the code files
-    # whose git blobs it records.
-    variable fairformat ebb-fair-1
-    variable fairtop {format kitcell corner model temp vdd command commit code layout points figures seconds}
+    # The rows of the same-bench table: key, name, unit, scale, decimals, target (issue 5, "Targets"):
+    #   {ratio L}: CELL / kit at most L; {notgreater}: CELL's figure no greater than the kit's; {}: none.
+    variable fairrows {
+        area          "Area"                         um2 1    2 {ratio 1.00}
+        cell_rise     "CLK-to-Q, Q rising"           ps  1000 1 {ratio 1.00}
+        cell_fall     "CLK-to-Q, Q falling"          ps  1000 1 {ratio 1.00}
+        tr_rise       "Q transition, Q rising"       ps  1000 1 {ratio 1.10}
+        tr_fall       "Q transition, Q falling"      ps  1000 1 {ratio 1.10}
+        setup_rise    "Setup, D rising"              ps  1000 1 {}
+        setup_fall    "Setup, D falling"             ps  1000 1 {}
+        setup         "Setup (greater of the two)"   ps  1000 1 {}
+        setup_c2q     "Greater setup + greater CLK-to-Q" ps 1000 1 {ratio 1.00}
+        hold_rise     "Hold, D rising"               ps  1000 1 {}
+        hold_fall     "Hold, D falling"              ps  1000 1 {}
+        hold          "Hold (greater of the two)"    ps  1000 1 {notgreater}
+        energy        "Clock energy per cycle (CLK rise + fall internal energy)" fJ 1000 1 {ratio 1.00}
+        cap_clk       "CLK capacitance"              fF  1000 2 {}
+        cap_d         "D capacitance"                fF  1000 2 {}
+    }
+    variable taurow "Metastability tau"
+    variable taunote "not measured: ebb::meta is not built (issue 6)"
+    # A same-bench result file (flow/8_fair.tcl writes it): its keys, the keys of its points, each cell's
+    # figures (setup and hold as rise and fall only: the report takes the greater itself), and the keys
+    # of its seconds.
+    variable fairformat ebb-fair-2
+    variable fairtop {format cell kitcell corner model temp vdd command jobs commit code layout points figures seconds}
     variable pointkeys {clk_slew load con_clk_slew con_d_slew pwr_slew}
-    variable fairkeys {area cell_rise cell_fall setup_rise setup_fall hold_rise hold_fall energy cap_clk cap_d}
-    variable positive {area cell_rise cell_fall energy cap_clk cap_d}
-    variable codefiles {lib/ebb/extract.tcl lib/ebb/sim.tcl lib/ebb/liberty.tcl}
+    variable fairkeys {area cell_rise cell_fall tr_rise tr_fall setup_rise setup_fall hold_rise hold_fall energy cap_clk cap_d}
+    variable positive {area cell_rise cell_fall tr_rise tr_fall energy cap_clk cap_d}
+    variable cellsecs {build extract char}
+    variable kitsecs {extract char}
+}
+
+# rp::codefiles -- the files (below the project root) whose code makes the same-bench figures of CELL:
+#   drawing (flow/1_cell.tcl, the package loader, template, ebb::cell and the family's recipe), extraction
+#   (ebb::extract, flow/4_rc.tcl, flow/8_fair_rc.tcl) and its check (checks/rc.tcl), the bench (ebb::sim,
+#   the Liberty writer, flow/6_char.tcl), and the run and its Liberty reader (flow/8_fair.tcl, this file,
+#   checks/viewcheck.tcl). flow/8_fair.tcl refuses to run while any of them has uncommitted changes and
+#   records their git blobs in the result file.
+proc rp::codefiles {cell} {
+    if {![regexp {^([a-z][a-z0-9]*)_[0-9]+$} $cell - fam]} {error "cell \"$cell\" is not family_drive (e.g. dff_1)"}
+    return [list flow/1_cell.tcl scripts/ebb.tcl lib/ebb/ebb.tcl lib/ebb/template.tcl lib/ebb/cell.tcl cells/$fam.tcl \
+        lib/ebb/extract.tcl flow/4_rc.tcl flow/8_fair_rc.tcl checks/rc.tcl \
+        lib/ebb/sim.tcl lib/ebb/liberty.tcl flow/6_char.tcl \
+        flow/8_fair.tcl flow/8_report.tcl checks/viewcheck.tcl]
+}
+
+# rp::derived -- a figure dict with the values the same-bench table adds: setup and hold (the greater of
+#   D rising and D falling), c2q (the greater of CLK-to-Q Q rising and Q falling) and setup_c2q = setup +
+#   c2q (setup at the setup point, CLK-to-Q at the CLK-to-Q point).
+proc rp::derived {f} {
+    foreach k {setup hold} {dict set f $k [greater [dict get $f ${k}_rise] [dict get $f ${k}_fall]]}
+    dict set f c2q [greater [dict get $f cell_rise] [dict get $f cell_fall]]
+    dict set f setup_c2q [expr {[dict get $f setup] + [dict get $f c2q]}]
+    return $f
+}
+
+# rp::target_text -- a target as the table prints it.
+proc rp::target_text {target} {
+    switch -- [lindex $target 0] {
+        ratio {return [format "at most %.2fx" [lindex $target 1]]}
+        notgreater {return "no greater than the kit's"}
+        "" {return "-"}
+    }
+    error "unknown target \"$target\""
+}
+
+# rp::judge -- "met" or "not met" for a target, on the unrounded figures A (the cell) and B (the kit):
+#   {ratio L}: A / B at most L (B must be positive: else an error, never a verdict); {notgreater}: A at most
+#   B. A margin of 1e-9 relative absorbs the arithmetic only (1e-6 past the limit is not met).
+proc rp::judge {target a b} {
+    switch -- [lindex $target 0] {
+        ratio {
+            set l [lindex $target 1]
+            if {![string is double -strict $l] || $l <= 0} {error "bad ratio target \"$target\""}
+            if {$b <= 0} {error "the kit's figure $b is not positive: the ratio target \"$target\" cannot be judged"}
+            return [expr {$a <= $l * $b * (1 + 1e-9) ? "met" : "not met"}]
+        }
+        notgreater {
+            return [expr {$a <= $b + 1e-9 * max(abs($a), abs($b)) ? "met" : "not met"}]
+        }
+    }
+    error "unknown target \"$target\""
 }
 
 # rp::num -- a finite decimal number (no hex, no blanks, no Inf or NaN), else an error naming what it is.
@@ -205,14 +287,14 @@ proc rp::keys_exactly {what d keys} {
     return $d
 }
 
-# rp::read_fair -- the result file of `make report-fair` (reports/kit_<kit cell>_tt.dict), checked in full.
+# rp::read_fair -- the result file of `make report-fair` (reports/fair_CELL_tt.dict), checked in full.
 #   Lines that start with # are comments; the rest is a Tcl dict with exactly the keys of rp::fairtop.
-#   A missing, empty, truncated or garbled file, a wrong kit cell or corner, a missing, extra or non-numeric
-#   figure is an error.
-proc rp::read_fair {file kitcell} {
+#   A missing, empty, truncated or garbled file, a wrong cell, kit cell or corner, a code list that is not
+#   rp::codefiles CELL, a missing, extra or non-numeric figure or point is an error.
+proc rp::read_fair {file cell kitcell} {
     variable fairformat; variable fairtop; variable pointkeys; variable fairkeys; variable positive
-    variable codefiles
-    if {![file isfile $file]} {error "$file: missing (the fair comparison's result file; `make report-fair` writes it)"}
+    variable cellsecs; variable kitsecs
+    if {![file isfile $file]} {error "$file: missing (the same-bench result file; `make report-fair` writes it)"}
     set fh [open $file]; set text [read $fh]; close $fh
     set body {}
     foreach line [split $text \n] {
@@ -222,6 +304,7 @@ proc rp::read_fair {file kitcell} {
     set d [join $body \n]
     if {[catch {keys_exactly "$file" $d $fairtop} err]} {error "$err (garbled or truncated? re-run make report-fair)"}
     if {[dict get $d format] ne $fairformat} {error "$file: format is \"[dict get $d format]\", not $fairformat"}
+    if {[dict get $d cell] ne $cell} {error "$file: cell is \"[dict get $d cell]\", not $cell"}
     if {[dict get $d kitcell] ne $kitcell} {error "$file: kit cell is \"[dict get $d kitcell]\", not $kitcell"}
     if {[dict get $d corner] ne "tt" || [dict get $d model] ne "tt"} {
         error "$file: corner [dict get $d corner], models [dict get $d model]: the report is at tt (models tt)"
@@ -230,8 +313,9 @@ proc rp::read_fair {file kitcell} {
         error "$file: [dict get $d temp] C, [dict get $d vdd] V: the report is at 25 C, 1.80 V"
     }
     if {[string trim [dict get $d command]] eq ""} {error "$file: no command"}
+    if {[dict get $d jobs] ni {1 2}} {error "$file: jobs is \"[dict get $d jobs]\", not 1 or 2"}
     if {![regexp {^[0-9a-f]{7,40}$} [dict get $d commit]]} {error "$file: commit \"[dict get $d commit]\" is not a git commit"}
-    keys_exactly "$file: code" [dict get $d code] $codefiles
+    keys_exactly "$file: code" [dict get $d code] [codefiles $cell]
     dict for {f b} [dict get $d code] {
         if {![regexp {^[0-9a-f]{40}$} $b]} {error "$file: code $f: \"$b\" is not a git blob"}
     }
@@ -241,16 +325,37 @@ proc rp::read_fair {file kitcell} {
     dict for {k v} [dict get $d points] {
         if {[num "$file: point $k" $v] <= 0} {error "$file: point $k is $v, not positive"}
     }
-    keys_exactly "$file: figures" [dict get $d figures] $fairkeys
-    dict for {k v} [dict get $d figures] {
-        num "$file: figure $k" $v
-        if {$k in $positive && $v <= 0} {error "$file: figure $k is $v, not positive"}
+    keys_exactly "$file: figures" [dict get $d figures] [list $cell $kitcell]
+    foreach c [list $cell $kitcell] {
+        keys_exactly "$file: figures of $c" [dict get $d figures $c] $fairkeys
+        dict for {k v} [dict get $d figures $c] {
+            num "$file: figure $k of $c" $v
+            if {$k in $positive && $v <= 0} {error "$file: figure $k of $c is $v, not positive"}
+        }
     }
-    keys_exactly "$file: seconds" [dict get $d seconds] {extract char}
-    dict for {k v} [dict get $d seconds] {
-        if {[num "$file: seconds $k" $v] < 0} {error "$file: seconds $k is negative"}
+    keys_exactly "$file: seconds" [dict get $d seconds] [list $cell $kitcell total]
+    keys_exactly "$file: seconds of $cell" [dict get $d seconds $cell] $cellsecs
+    keys_exactly "$file: seconds of $kitcell" [dict get $d seconds $kitcell] $kitsecs
+    foreach v [concat [dict values [dict get $d seconds $cell]] [dict values [dict get $d seconds $kitcell]] \
+            [list [dict get $d seconds total]]] {
+        if {[num "$file: seconds" $v] < 0} {error "$file: a time in seconds is negative ($v)"}
     }
     return $d
+}
+
+# rp::stale -- what changed since the run of result D: the code files whose git blob differs now (below
+#   ROOT), and the kit's layout under PDK when its blob differs. An empty list: nothing changed.
+proc rp::stale {root pdk d} {
+    set changed {}
+    set now [blobs $root [dict keys [dict get $d code]]]
+    dict for {f b} [dict get $d code] {
+        if {[dict get $now $f] ne $b} {lappend changed $f}
+    }
+    set lay [file join $pdk [dict get $d layout file]]
+    if {![file isfile $lay] || [catch {exec git hash-object $lay} h] || $h ne [dict get $d layout blob]} {
+        lappend changed "\$PDK_ROOT/[dict get $d layout file]"
+    }
+    return $changed
 }
 
 # rp::same -- two numbers equal to 1e-6 relative (table indices written with 7 digits).
@@ -273,10 +378,10 @@ proc rp::blobs {root files} {
 # rp::fmt -- a figure of a row in its unit.
 proc rp::fmt {v unit dec} {return [format "%.${dec}f %s" $v $unit]}
 
-# rp::ratio -- a / b to two decimals (as text), "-" when b is 0.
-proc rp::ratio {a b} {
+# rp::ratio -- a / b to DEC decimals (as text), "-" when b is 0.
+proc rp::ratio {a b {dec 2}} {
     if {$b == 0} {return "-"}
-    return [format %.2f [expr {double($a) / $b}]]
+    return [format %.${dec}f [expr {double($a) / $b}]]
 }
 
 # rp::worse -- a shortfall line when A is larger than B as printed (DEC decimals), else "".
@@ -288,13 +393,16 @@ proc rp::worse {name a b unit dec} {
 
 proc rp::main {argv} {
     variable ::root
-    variable rows; variable pointkeys; variable codefiles
+    variable rows; variable fairrows; variable taurow; variable taunote
     set cell [lindex $argv 0]
-    if {$cell eq ""} {error "usage: tclsh flow/8_report.tcl CELL \[-lib FILE\] \[-kitlib FILE\] \[-kitcell NAME\] \[-fair FILE\] \[-out FILE\]"}
+    if {$cell eq "" || [string index $cell 0] eq "-"} {
+        error "usage: tclsh flow/8_report.tcl CELL \[-lib FILE\] \[-kitlib FILE\] \[-kitcell NAME\] \[-fair FILE\] \[-out FILE\] \[-unmet FILE\]"
+    }
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {error "PDK_ROOT is not set"}
+    set pdk [file normalize $::env(PDK_ROOT)]
     set opt [dict create -lib [file join $root views ${cell}__tt_025C_1v80.lib] \
-        -kitlib [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib] \
-        -kitcell sky130_fd_sc_hd__dfxtp_1 -fair "" -out [file join $root reports $cell.md]]
+        -kitlib [file join $pdk sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib] \
+        -kitcell sky130_fd_sc_hd__dfxtp_1 -fair "" -out [file join $root reports $cell.md] -unmet ""]
     foreach {k v} [lrange $argv 1 end] {
         if {![dict exists $opt $k]} {error "unknown option $k"}
         dict set opt $k $v
@@ -302,46 +410,40 @@ proc rp::main {argv} {
     set libf [dict get $opt -lib]; set kitf [dict get $opt -kitlib]; set kc [dict get $opt -kitcell]
     set ks [string map {sky130_fd_sc_hd__ {}} $kc]
     set fairf [dict get $opt -fair]
-    if {$fairf eq ""} {set fairf [file join $root reports kit_${ks}_tt.dict]}
+    if {$fairf eq ""} {set fairf [file join $root reports fair_${cell}_tt.dict]}
     set own [read_cell $libf $cell]
     set kit [read_cell $kitf $kc]
     set pt [points $own $cell]
     set a [figures $own $cell $pt]
     set b [figures $kit $kc $pt]
-    # The fair comparison: the kit cell through this project's extraction and bench (committed result).
-    set fair [read_fair $fairf $kc]
-    foreach k $pointkeys {
-        if {![same [dict get $fair points $k] [dict get $pt $k]]} {
-            error "$fairf was made at $k = [dict get $fair points $k], this report reads $cell at\
-                $k = [dict get $pt $k]: re-run make report-fair"
-        }
-    }
-    set fb [dict get $fair figures]
-    foreach k {setup hold} {dict set fb $k [greater [dict get $fb ${k}_rise] [dict get $fb ${k}_fall]]}
-    set now [blobs $root $codefiles]
-    set changed {}
-    foreach f $codefiles {
-        if {[dict get $now $f] ne [dict get $fair code $f]} {lappend changed $f}
-    }
+    # The same bench: both cells from the committed result file of one run.
+    set fair [read_fair $fairf $cell $kc]
+    set fp [dict get $fair points]
+    set fa [derived [dict get $fair figures $cell]]
+    set fk [derived [dict get $fair figures $kc]]
+    set changed [stale $root $pdk $fair]
+    set run [format "`%s` at commit %s, corner %s (models %s, %s C, %s V)" [dict get $fair command] \
+        [dict get $fair commit] [dict get $fair corner] [dict get $fair model] [dict get $fair temp] [dict get $fair vdd]]
+    set fairname reports/[file tail $fairf]
 
     set com [git_commit $root $libf]
     set L {}
     lappend L "# $cell beside the kit's $ks at tt (25 C, 1.80 V)" ""
-    lappend L "Generated by \`make report\` (\`tclsh flow/8_report.tcl $cell\`) from the committed Liberty"
+    lappend L "Generated by \`make report\` (\`tclsh flow/8_report.tcl $cell\`). The first table reads the committed Liberty"
     lappend L "views/[file tail $libf] (written by \`ebb::sim $cell\`, \`make char\`, on the Magic RC netlist; last"
-    lappend L "changed in commit $com), the kit's [file tail $kitf] (cell $kc) and the committed"
-    lappend L "result file reports/[file tail $fairf] (\`make report-fair\`). Corner tt: models tt, 25 C, 1.80 V."
-    lappend L "Both cells are read at the same points of $cell's tables; the kit's tables are interpolated"
-    lappend L "bilinearly between their points (exact where a point is one of the kit's own):"
-    lappend L [format "CLK slew %g ns and Q load %g pF (CLK-to-Q); CLK slew %g ns and D slew %g ns (setup, hold);" \
-        [dict get $pt clk_slew] [dict get $pt load] [dict get $pt con_clk_slew] [dict get $pt con_d_slew]]
-    lappend L [format "CLK slew %g ns (clock energy)." [dict get $pt pwr_slew]]
+    lappend L "changed in commit $com) and the kit's [file tail $kitf] (cell $kc). The second table reads only the"
+    lappend L "committed result file $fairname of one run of \`make report-fair\`, which put both cells through the"
+    lappend L "same extraction and the same bench. Corner tt: models tt, 25 C, 1.80 V."
     lappend L ""
     lappend L "## $cell beside the kit's Liberty"
     lappend L ""
     lappend L "The kit's figures in this first table come from the kit's own characterisation, not from this project's"
-    lappend L "bench, so part of any difference may be the bench's, not the cell's. The second table runs the kit's"
-    lappend L "cell through this project's extraction and bench."
+    lappend L "bench, so part of any difference may be the bench's, not the cell's; and $cell's committed Liberty may be"
+    lappend L "older than its layout. Both cells are read at the same points of $cell's tables; the kit's tables are"
+    lappend L "interpolated bilinearly between their points (exact where a point is one of the kit's own):"
+    lappend L [format "CLK slew %g ns and Q load %g pF (CLK-to-Q); CLK slew %g ns and D slew %g ns (setup, hold);" \
+        [dict get $pt clk_slew] [dict get $pt load] [dict get $pt con_clk_slew] [dict get $pt con_d_slew]]
+    lappend L [format "CLK slew %g ns (clock energy)." [dict get $pt pwr_slew]]
     lappend L "" "| figure | $cell | $ks | $cell / kit |" "|---|---:|---:|---:|"
     set short {}
     foreach {k name unit scale dec} $rows {
@@ -358,44 +460,89 @@ proc rp::main {argv} {
         lappend L "None: every figure of $cell is at most the kit's."
     }
 
+    set sc [dict get $fair seconds $cell]; set sk [dict get $fair seconds $kc]
     lappend L "" "## $cell beside the kit's $ks through the same extraction and the same bench"
     lappend L ""
-    lappend L "Here the kit's $ks is taken from its own layout, \$PDK_ROOT/[dict get $fair layout file]"
-    lappend L "(read only; a scratch copy under build/), extracted by \`ebb::extract -rc\` (the method that made $cell's"
-    lappend L "RC netlist) and characterised by \`ebb::sim\` at tt (the bench that wrote $cell's Liberty), with the same"
-    lappend L "table points, so both columns below are read at the same points as the first table. $cell's column"
-    lappend L "is its committed Liberty, as above. The kit's area is its layout's FIXED_BBOX (single height, 2.72 um)."
-    lappend L ""
-    lappend L "The kit cell's figures were made by \`[dict get $fair command]\` at commit [dict get $fair commit],"
-    lappend L "corner [dict get $fair corner] (models [dict get $fair model], [dict get $fair temp] C, [dict get $fair vdd] V), in\
-        [format %.0f [dict get $fair seconds extract]] s of extraction and [format %.0f [dict get $fair seconds char]] s of"
-    lappend L "characterisation, and are kept in reports/[file tail $fairf], from which \`make report\` builds this table."
-    lappend L "CI does not re-run the kit-cell characterisation: it only reads that committed file."
+    set par [expr {[dict get $fair jobs] == 2 ? "the two characterisations at once" : "one characterisation after the other"}]
+    lappend L "Both columns come from one run, $run"
+    lappend L "($par, [format %.0f [dict get $fair seconds total]] s in all): $cell drawn by \`ebb::cell\` (flow/1_cell.tcl)"
+    lappend L "from the sources of that commit into the run folder ([format %.1f [dict get $sc build]] s), the kit's $ks copied"
+    lappend L "read-only from \$PDK_ROOT/[dict get $fair layout file]; each extracted by"
+    lappend L "\`ebb::extract -rc\` ($cell [format %.1f [dict get $sc extract]] s, $ks [format %.1f [dict get $sk extract]] s),\
+        its RC netlist judged by checks/rc.tcl, and characterised"
+    lappend L "by \`ebb::sim\` at tt with its default settings ($cell [format %.0f [dict get $sc char]] s,\
+        $ks [format %.0f [dict get $sk char]] s, one ngspice thread each). The figures"
+    lappend L "are kept in $fairname, from which \`make report\` builds this table; CI does not re-run"
+    lappend L "\`make report-fair\`, it only reads that file."
     if {[llength $changed]} {
         lappend L "STALE: changed since that run: [join $changed {, }]. Re-run \`make report-fair\`."
     } else {
-        lappend L "The extraction and bench code ([join $codefiles {, }]) is the same now as in that run (same git blobs)."
+        lappend L "The code that made these figures ([dict size [dict get $fair code]] files, rp::codefiles in flow/8_report.tcl)\
+            and the kit's layout are the same now as in that run (same git blobs)."
     }
-    lappend L "" "| figure | $cell | $ks, same bench | $cell / $ks | $ks, kit's Liberty | same bench / kit's Liberty |"
-    lappend L "|---|---:|---:|---:|---:|---:|"
-    set short {}
-    foreach {k name unit scale dec} $rows {
-        set va [expr {[dict get $a $k] * $scale}]
-        set vf [expr {[dict get $fb $k] * $scale}]
-        set vb [expr {[dict get $b $k] * $scale}]
-        lappend L "| $name | [fmt $va $unit $dec] | [fmt $vf $unit $dec] | [ratio $va $vf] | [fmt $vb $unit $dec] | [ratio $vf $vb] |"
-        set w [worse $name $va $vf $unit $dec]
-        if {$w ne ""} {lappend short $w}
+    lappend L ""
+    lappend L [format "Points: CLK-to-Q and Q transition (20-80 %%) at CLK slew %g ns and Q load %g pF; setup and hold at CLK slew %g ns" \
+        [dict get $fp clk_slew] [dict get $fp load] [dict get $fp con_clk_slew]]
+    lappend L [format "and D slew %g ns; clock energy at CLK slew %g ns. Area: each layout's FIXED_BBOX ($cell %.2f x 5.44 um double height," \
+        [dict get $fp con_d_slew] [dict get $fp pwr_slew] [expr {[dict get $fa area] / 5.44}]]
+    lappend L [format "the kit's %.2f x 2.72 um single height). \"Greater setup + greater CLK-to-Q\" is the greater of setup D rising" \
+        [expr {[dict get $fk area] / 2.72}]]
+    lappend L "and D falling (at the setup point) plus the greater of CLK-to-Q Q rising and Q falling (at the CLK-to-Q point)."
+    lappend L "Targets are issue 5's; a target is judged on the unrounded figures. Hold figures are negative: their ratio is"
+    lappend L "printed but the hold target compares the figures themselves (the greater of D rising and D falling)."
+    lappend L "" "| figure | $cell | $ks | $cell / $ks | target | met |" "|---|---:|---:|---:|---|---|"
+    set notmet {}
+    foreach {k name unit scale dec target} $fairrows {
+        set va [expr {[dict get $fa $k] * $scale}]
+        set vb [expr {[dict get $fk $k] * $scale}]
+        set r [ratio $va $vb 3]
+        if {$target eq ""} {
+            set verdict "-"
+        } else {
+            set verdict [judge $target [dict get $fa $k] [dict get $fk $k]]
+        }
+        lappend L "| $name | [fmt $va $unit $dec] | [fmt $vb $unit $dec] | $r | [target_text $target] | $verdict |"
+        if {$verdict eq "not met"} {
+            set why [format "%s against %s" [fmt $va $unit $dec] [fmt $vb $unit $dec]]
+            if {[lindex $target 0] eq "ratio"} {
+                append why ", ratio $r, target [target_text $target]"
+            } else {
+                append why [format " (%+.${dec}f %s), ratio %s, target %s" [expr {$va - $vb}] $unit $r [target_text $target]]
+            }
+            lappend notmet [list $name $why]
+        }
     }
-    lappend L "" "Shortfalls against the kit's cell on the same bench (printed, not failed):" ""
-    if {[llength $short]} {
-        lappend L {*}$short
-    } else {
-        lappend L "None: every figure of $cell is at most the kit cell's."
+    lappend L "| $taurow | not measured | not measured | - | at most the kit's | $taunote |"
+    lappend L "" "Targets not met (also on the unmet list, unmet/report.txt):" ""
+    foreach n $notmet {lappend L "- [lindex $n 0]: [lindex $n 1]"}
+    lappend L "- $taurow: $taunote; target at most the kit's $ks's tau, both cells measured by ebb::meta in one run."
+    lappend L ""
+
+    set U {}
+    lappend U "# unmet/report.txt -- part report (make report-fair, make report, reports/$cell.md): the targets of issue 5"
+    lappend U "# that $cell does not meet beside the kit's $ks on the same extraction and bench, and tau."
+    lappend U "# Written by \`make report\` (flow/8_report.tcl -unmet) from $fairname; do not edit by hand."
+    lappend U "# Format: <item> | <reason>. Printed by checks/unmet.tcl; these items do not fail CI."
+    set pre "$cell against $ks on the same bench at tt:"
+    foreach n $notmet {
+        lappend U "$pre [lindex $n 0] | [lindex $n 1]; not met in the run $run, $fairname"
     }
-    lappend L "" "Area: $cell is a double-height cell (5.44 um); the kit's cell is single height (2.72 um)." ""
-    set fh [open [dict get $opt -out] w]; puts -nonewline $fh [join $L \n]; close $fh
-    puts "8_report: wrote [dict get $opt -out]"
+    lappend U "$pre $taurow | $taunote; target at most the kit's $ks's tau, both cells measured by ebb::meta in one run;\
+        the run $run measured no tau"
+    if {[llength $changed]} {
+        lappend U "$pre figures stale | changed since the run $run: [join $changed {, }]; re-run make report-fair"
+    }
+
+    set out [dict get $opt -out]
+    set uf [dict get $opt -unmet]
+    set fh [open $out.tmp w]; puts -nonewline $fh [join $L \n]; close $fh
+    if {$uf ne ""} {
+        set fh [open $uf.tmp w]; puts $fh [join $U \n]; close $fh
+        file rename -force $uf.tmp $uf
+        puts "8_report: wrote $uf"
+    }
+    file rename -force $out.tmp $out
+    puts "8_report: wrote $out"
 }
 
 if {[info exists ::rp::library_only]} return

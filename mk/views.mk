@@ -5,14 +5,18 @@
 #   make viewcheck   flow/8_viewcheck.tcl: committed views/ against the regenerated ones, LEF pins against
 #                    the layout's pin shapes, the independent bench (tests/bench/) on the RC netlist against
 #                    the committed Liberty; verdict in BUILD/CELL/8_viewcheck/verdict.txt.
-#   make report      reports/CELL.md from the committed Liberty, the kit's, and the committed result file
-#                    of the fair comparison reports/kit_dfxtp_1_tt.dict (flow/8_report.tcl); a missing or
-#                    garbled result file fails it.
+#   make report      reports/CELL.md (flow/8_report.tcl): the first table from the committed Liberty and the
+#                    kit's; the same-bench table only from the committed result file reports/fair_CELL_tt.dict
+#                    (a missing or garbled one fails it); for FAIR_CELL it also writes unmet/report.txt (the
+#                    targets of issue 5 not met, and tau).
 # for every cell of CELLS.
-#   make report-fair flow/8_fair.tcl: the kit's sky130_fd_sc_hd__dfxtp_1 from its own .mag (read only; a
-#                    scratch copy in BUILD/kit_dfxtp_1/) through ebb::extract -rc and ebb::sim at tt, the
-#                    extraction and bench of dff_1; writes reports/kit_dfxtp_1_tt.dict (commit it), then runs
-#                    `make report`. Several minutes: it is not part of `all`, and CI does not run it.
+#   make report-fair flow/8_fair.tcl: FAIR_CELL (dff_1) drawn from the current sources and the kit's
+#                    FAIR_KITCELL (sky130_fd_sc_hd__dfxtp_1, from its own .mag, read only), both through
+#                    ebb::extract -rc, checks/rc.tcl and ebb::sim at tt in one run (folder BUILD/fair; the two
+#                    characterisations FAIR_JOBS at once, 1 or 2, one ngspice thread each); writes
+#                    reports/fair_FAIR_CELL_tt.dict (commit it), then runs `make report`. It refuses to start
+#                    when the code that makes the figures has uncommitted changes. Several minutes: it is not
+#                    part of `all`, and CI does not run it.
 
 VIEWS_SRC := $(ROOT)/lib/ebb/views.tcl $(ROOT)/flow/7_views.tcl $(ROOT)/mk/views.mk
 VIEWCHECK_SRC := $(ROOT)/flow/8_viewcheck.tcl $(ROOT)/flow/8_viewcheck_pins.py $(ROOT)/checks/viewcheck.tcl \
@@ -21,6 +25,7 @@ VIEWS_CORNERS := tt_025C_1v80 ss_100C_1v60
 
 FAIR_CELL ?= dff_1
 FAIR_KITCELL ?= sky130_fd_sc_hd__dfxtp_1
+FAIR_JOBS ?= 2
 
 .PHONY: views viewcheck report report-fair
 all: views viewcheck
@@ -43,8 +48,9 @@ views: $(foreach c,$(CELLS),$(BUILD)/$(c)/7_views/$(c).lef)
 viewcheck: $(foreach c,$(CELLS),$(BUILD)/$(c)/8_viewcheck/verdict.txt)
 
 report:
-	$(foreach c,$(CELLS),EBB_BUILD=$(BUILD) tclsh $(ROOT)/flow/8_report.tcl $(c) -out $(ROOT)/reports/$(c).md &&) true
+	$(foreach c,$(CELLS),EBB_BUILD=$(BUILD) tclsh $(ROOT)/flow/8_report.tcl $(c) -out $(ROOT)/reports/$(c).md \
+	  $(if $(filter $(c),$(FAIR_CELL)),-unmet $(ROOT)/unmet/report.txt) &&) true
 
 report-fair:
-	EBB_BUILD=$(BUILD) tclsh $(ROOT)/flow/8_fair.tcl $(FAIR_CELL) -kitcell $(FAIR_KITCELL)
-	$(MAKE) -f $(ROOT)/Makefile report
+	EBB_BUILD=$(BUILD) tclsh $(ROOT)/flow/8_fair.tcl $(FAIR_CELL) -kitcell $(FAIR_KITCELL) -jobs $(FAIR_JOBS)
+	$(MAKE) -f $(ROOT)/Makefile BUILD=$(BUILD) report
