@@ -50,7 +50,8 @@ dict set r rows {
 # I3's rail side bare); 1-2 and 3-4 room for m2's li1 through the bare nodes.  Tried with the
 # other values kept, gap 0 at 0.56 um gave poly.2 (head to column 1's poly) and li.3 (the pins
 # stand at fixed x while columns 1-4 moved left) in both tools; 0.58 gave li.3 alone (runs on
-# a copy with the two engine changes named in unmet/recipe.txt).
+# a copy of the engine at b2baee8 with two trial changes, bare_drain's extent and nsdm/psdm
+# edges at 1.015/1.355 um, before 00f42cc and d4dc165 made such changes; not re-run since).
 # Width 0.50 + 0.60 + 0.63 + 0.44 + 0.72 + 0.50 = 3.39 um: 8 sites (3.68 um).
 dict set r gaps {0 0.60 1 0.63 3 0.72}
 # gate contacts {COLUMN ROW ZONE DX Y ?ORIENT?} (y for the bottom half, mirrored in zone T).
