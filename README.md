@@ -119,6 +119,51 @@ CI's `pdk-check` stage fails on any change there.
 
 The ff, -40 C and 125 C corners and `make corners` are not built (on the unmet list).
 
+## The cell template (dense rows)
+
+`lib/ebb/template.tcl` holds the template's numbers and `lib/ebb/cell.tcl` draws any recipe on it
+(`ebb::cell FAMILY -drive N -w {group W ...}`); `cells/<family>.tcl` is the recipe, data only, and
+`cells/<cell>.spice` the hand-written schematic that LVS compares with.
+
+- Height 5.44 um: VGND met1 rails on both outer edges, VPWR on the shared middle rail, all 0.48 um
+  (the specification's paragraph "Under these commands"). Width a multiple of the site `ebbdbl`
+  (0.46 x 5.44 um). Four device rows: in the bottom half nfets near VGND and pfets near VPWR, the top
+  half mirrored. The well, implant, hvtp and npc edges are those of the kit's own cells (nwell from
+  1.305 um, nsdm to 1.015, psdm from 1.355, npc 0.975 to 1.345 in each half), edge to edge, so a kit
+  cell or a copy of the cell abuts on every side.
+- Every device is a `magic::gencell` nfet_01v8 or pfet_01v8_hvt (nf 1, L 0.15 um), standard-cell
+  types, in a subcell that keeps gencell's parameters. W ranges: **nfet 0.36 to 0.61 um, pfet 0.42 to
+  0.96 um**, in gencell's 0.01 um steps (the upper limits come from the kit's implant and well edges;
+  `ebb::cell` refuses widths outside them). Drives 2 and 4 need fingers: two or four devices of one
+  size group in parallel, neighbours in a row sharing their output node, which the recipe format
+  allows (the schematic lists each finger) but no recipe uses yet.
+- A recipe lists, per half and row, one entry per column: `{DEVICE GATE LEFTNET RIGHTNET}` or `-`.
+  From the nets alone the drawing code derives: neighbours that share a source/drain; a shared node
+  that joins only two S/D terminals and nothing else is bare (no contact; gencell's `drain_proc`
+  hook), any other is contacted; different nets meet at a diffusion break; the column pitches
+  (bare 0.36 um, contacted 0.44, contacted with a W step 0.515, break 1.00, the greatest any row asks);
+  gate poly joined through every neighbouring row with the same gate net, under the middle rail too;
+  each rail node's li1 strap; and an li1 strip joining an nfet and a pfet S/D of one net in one column.
+- The recipe gives what the nets cannot decide: `heads` (where each poly segment's licon goes),
+  `gaps` (least pitches, for room), `wires` (met1 and li1 between terminals, named by column and row)
+  and `pins` (li1 shapes that hold an mcon on the li1 grid). No met2 is drawn in a cell (met2 is the
+  router's layer); `tests/cell.test` checks that.
+- For a recipe writer: size groups are named `mn_*` / `mp_*` (the second letter is the row); a net
+  crosses between the halves only on a column's gate line (the middle rail's li1 and met1 block
+  everything else), so gate nets shared by both halves go in one column; pins are in cell
+  coordinates while everything else follows the columns, so a changed `gaps` entry can move a
+  column under a fixed pin shape (the cell's DRC then says so).
+- Found while drawing dff_1 (each is enforced or checked by the code or a test): two contacts that
+  overlap in part are not squares (the kit's KLayout deck, licon.1), so a contacted node wider than
+  0.44 um keeps one contact and the neighbour draws a bare drain there; a bare stack node joins two
+  devices of one W; a device cannot be bare on both sides; KLayout measures li1 spacing diagonally
+  where Magic's drc(full) does not, so gate-contact pads keep 0.17 um from S/D li1 corners too.
+- `dff_1` on this template: 26 devices in 13 columns and one diffusion break, 11 sites
+  (5.06 x 5.44 um); the columns, shared nodes and routes are described at the top of
+  `cells/dff.tcl`. A second recipe, a D latch `lat_1` (14 devices, 8 sites) in
+  `tests/cases/recipes/`, is drawn by the same code in a copy of the tree by `tests/recipe.test`,
+  which runs its DRC and LVS gates and checks that no file of `lib/ebb/` changed. `make pictures` writes a PNG of each cell under `build/pictures/`.
+
 ## Device model names in the schematic
 
 The hand-written schematic uses the model names that the kit's extraction rules give, not the
