@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
-# drc.tcl -- verdict of the DRC gate (issue 2, sign-off gate 1).
+# drc.tcl -- verdict of the DRC gate (issue 2, sign-off gate 1; contexts of issue 5, item 4).
 #
 # Usage: tclsh checks/drc.tcl CELL DIR
-#   DIR holds, for each context C of {tap array} (fixed here, not read from the flow):
+#   DIR holds, for each context C of {tap array self-h self-v} (fixed here, not read from the flow):
 #     C.magic.rpt      Magic drc(full) report of the flattened context (flow/2_drc.tcl)
 #     C.klayout.lyrdb  report of the kit's deck sky130A_mr.drc on the flattened context
 #     C.klayout.rc     exit code of that deck run (one integer)
@@ -12,14 +12,21 @@
 # An item passes only if its report exists, parses completely and shows zero errors:
 #   Magic: every line has a known form; style drc(full); cell and context as expected; the cell's
 #     content line shows a FIXED_BBOX 0 0 W 1088 (5.44 um) with W a positive multiple of 92 (0.46 um)
-#     and paint on metal1, locali, poly and a diffusion type; at least 2 instances; `total 0`; no
-#     error lines; closing `end`; magic.rc is 0.
+#     and paint on metal1, locali, poly and a diffusion type; the context's number of instances (held
+#     here: tap 5, array 21, self-h 66, self-v 100, the counts that flow/2_drc_contexts.tcl's header
+#     gives for its layouts); `total 0`; no error lines; closing `end`; magic.rc is 0.
 #   KLayout: a complete report-database whose generator is the sky130A_mr.drc deck and whose top cell
 #     is CELL__ctx_C_flat, with at least 236 rule categories (the count that the deck runs with feol,
 #     beol and offgrid all set; with no rule group set it writes none), and 0 items (markers);
 #     C.klayout.rc is 0.
 
-set contexts {tap array}
+set contexts {tap array self-h self-v}
+# instances placed in each context (cell copies and kit cells):
+#   tap     2 taps + the cell + 2 taps
+#   array   row A 2+2+1+1+2+2, row B 2+1+1+2+2+1+2
+#   self-h  16 pairs (32 cells) and 17 tap columns of 2 taps
+#   self-v  16 stacks (32 cells) and 17 tap columns of 4 taps (two rows)
+array set instances {tap 5 array 21 self-h 66 self-v 100}
 set min_categories 236
 
 proc readfile {path} {
@@ -73,7 +80,7 @@ proc magic_item {cell ctx path} {
             if {![llength [lsearch -all -regexp $ls {diff$}]]} {return [list 0 "cell has no diffusion"]}
             dict set seen content 1
         } elseif {[regexp {^instances (\d+)$} $line - v]} {
-            if {$v < 2} {return [list 0 "context has $v instances"]}
+            if {$v != $::instances($ctx)} {return [list 0 "context has $v instances, not $::instances($ctx)"]}
             dict set seen instances 1
         } elseif {[regexp {^error -?\d+ -?\d+ -?\d+ -?\d+ \S} $line]} {
             incr errors

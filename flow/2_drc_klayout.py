@@ -1,16 +1,19 @@
-# 2_drc_klayout.py -- flattened copy of one DRC context for the kit's KLayout deck (issue 2, gate 1).
+# 2_drc_klayout.py -- flattened copies of the DRC contexts for the kit's KLayout deck (issue 2, gate 1).
 #
-# Run: klayout -b -r flow/2_drc_klayout.py -rd ctx_gds=OUT/tap.ctx.gds -rd ctx_top=dff_1__ctx_tap \
-#        -rd cell=dff_1 -rd cell_gds=build/dff_1/1_cell/dff_1.gds -rd kit_gds=$PDK_ROOT/.../sky130_fd_sc_hd.gds \
-#        -rd out=OUT/tap.flat.gds
+# Run: klayout -b -r flow/2_drc_klayout.py -rd contexts="tap array self-h self-v" -rd ctx_dir=OUT \
+#        -rd cell=dff_1 -rd cell_gds=build/dff_1/1_cell/dff_1.gds -rd kit_gds=$PDK_ROOT/.../sky130_fd_sc_hd.gds
+# For each context C it reads OUT/C.ctx.gds (top cell <cell>__ctx_C) and writes OUT/C.flat.gds (one cell,
+# <cell>__ctx_C_flat). One run does every context: KLayout's start-up took about 3 s here (an empty
+# script), which a run per context would pay again each time.
 #
-# The context was built in Magic (flow/2_drc.tcl) and written as GDS. Magic's GDS writer regenerates the
+# Each context was built in Magic (flow/2_drc.tcl) and written as GDS. Magic's GDS writer regenerates the
 # cell under test from its own database and adds shapes of its own in the context's top cell where
 # abutting cells' layers interact (implants, for example); a placed row has no such shapes. So this
 # script keeps only the placements of the context's top cell and rebuilds the context from the original
 # files: the cell under test from its own GDS (the product file, unchanged) and every other cell from
 # the kit's GDS. Then it flattens the rebuilt context and writes it as one cell named <ctx_top>_flat.
-# Prints one line "ebb-drc-klayout: ..." with the counts; any problem raises an error and exits 1.
+# Prints one line "ebb-drc-klayout: ..." per context with the counts; any problem stops the run with exit
+# code 1 (contexts already written stay; mk/drc.mk runs the deck on none of them then).
 
 import sys
 import pya as db
@@ -38,14 +41,8 @@ def read(path):
     return ly
 
 
-def main():
-    ctx_gds = need("ctx_gds")
-    ctx_top = need("ctx_top")
-    cell = need("cell")
-    cell_gds = need("cell_gds")
-    kit_gds = need("kit_gds")
-    out = need("out")
-
+def flatten(ctx_gds, ctx_top, cell, cell_gds, prod, pcell, kit_gds, kit, out):
+    """Rebuild context ctx_top of ctx_gds from pcell (of prod, read from cell_gds) and kit; write it flat to out."""
     ctx = read(ctx_gds)
     top = ctx.cell(ctx_top)
     if top is None:
@@ -53,14 +50,6 @@ def main():
     dropped = 0
     for li in ctx.layer_indexes():
         dropped += top.shapes(li).size()
-
-    prod = read(cell_gds)
-    pcell = prod.cell(cell)
-    if pcell is None:
-        fail("no cell %s in %s" % (cell, cell_gds))
-    if pcell.bbox().empty():
-        fail("cell %s in %s is empty" % (cell, cell_gds))
-    kit = read(kit_gds)
 
     new = db.Layout()
     new.dbu = ctx.dbu
@@ -99,6 +88,27 @@ def main():
     print("ebb-drc-klayout: %s: %d instances rebuilt from %s and %s, %d Magic-made top shapes left out, "
           "flat cell %s with %d shapes written to %s"
           % (ctx_top, ninst, cell_gds, kit_gds, dropped, ntop.name, nshapes, out))
+    sys.stdout.flush()
+
+
+def main():
+    contexts = need("contexts").split()
+    d = need("ctx_dir")
+    cell = need("cell")
+    cell_gds = need("cell_gds")
+    kit_gds = need("kit_gds")
+    if not contexts:
+        fail("no contexts named")
+    prod = read(cell_gds)
+    pcell = prod.cell(cell)
+    if pcell is None:
+        fail("no cell %s in %s" % (cell, cell_gds))
+    if pcell.bbox().empty():
+        fail("cell %s in %s is empty" % (cell, cell_gds))
+    kit = read(kit_gds)
+    for c in contexts:
+        flatten("%s/%s.ctx.gds" % (d, c), "%s__ctx_%s" % (cell, c), cell, cell_gds, prod, pcell, kit_gds,
+                kit, "%s/%s.flat.gds" % (d, c))
 
 
 main()

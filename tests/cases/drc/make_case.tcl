@@ -4,8 +4,15 @@
 #   EBB_CASE_NAME  cell name to write
 #   EBB_CASE_KIND  gap:  two met1 rectangles GAP apart, both well inside the cell
 #                  edge: one met1 rectangle GAP from the cell's right edge (so a copy mirrored about that
-#                        edge, as in the array context, has its rectangle 2*GAP away; a tap cell there has
-#                        no met1 at that height)
+#                        edge, as in the array and self-h contexts, has its rectangle 2*GAP away; a tap cell
+#                        or a kit inv_1 there has no met1 at that height)
+#                  left: one met1 rectangle GAP from the cell's left edge (a copy mirrored about that edge,
+#                        which only the self-h context has, has its rectangle 2*GAP away; a tap cell or a kit
+#                        inv_1 there has no met1 at that height)
+#                  top:  one met2 rectangle GAP below the cell's top edge, 0.49 um from its left and right
+#                        edges (a copy upside down above it, which only the self-v context has, has its
+#                        rectangle 2*GAP away; the kit cells have no met2, and copies side by side or below
+#                        hold theirs 0.98 um or more away)
 #                  far:  no met1 rectangle; the cell is 2*GAP + 1.38 um wide with the two inv_1 instances GAP
 #                        from its left edge and nothing else painted (a layout that only Magic's deck has rules
 #                        for: its nwell holds no tap and its diffusion is more than 15 um from any tap when
@@ -13,11 +20,14 @@
 #   EBB_CASE_GAP   the gap in Magic internal units (0.005 um): 26 = 0.13 um, 28 = 0.14 um, 13 = 0.065 um, ...
 #   EBB_CASE_OUT   folder for NAME.gds
 #
-# The case cell is double height like the product cells: 1.38 um x 5.44 um (kinds gap, edge), FIXED_BBOX 0 0 W 1088, made
-# of the kit's inv_1 as an instance in the lower half and a second instance flipped MX in the upper half
-# (they give the rails, the well band and devices); the met1 rectangles are painted in the case cell,
-# between the rails of the lower half, 0.40 x 0.60 um each (area 0.24 um2, over the 0.083 um2 minimum).
-# met1 spacing rule: 0.14 um (met1.2 in both Magic's sky130A deck and the KLayout deck sky130A_mr.drc).
+# The case cell is double height like the product cells: 1.38 um x 5.44 um (kinds gap, edge, left, top),
+# FIXED_BBOX 0 0 W 1088, made of the kit's inv_1 as an instance in the lower half and a second instance
+# flipped MX in the upper half (they give the rails, the well band and devices); the met1 rectangles are
+# painted in the case cell,
+# between the rails of the lower half, 0.40 x 0.60 um each (area 0.24 um2, over the 0.083 um2 minimum);
+# the met2 rectangle of kind top is also 0.40 x 0.60 um (over the 0.0676 um2 minimum).
+# met1 spacing rule: 0.14 um (met1.2 in Magic's sky130A deck, m1.2 in the KLayout deck sky130A_mr.drc);
+# met2 spacing rule: 0.14 um (met2.2 in Magic's deck, m2.2 in the KLayout deck).
 
 if {[catch {
     foreach v {EBB_CASE_NAME EBB_CASE_KIND EBB_CASE_GAP EBB_CASE_OUT PDK_ROOT} {
@@ -57,8 +67,17 @@ if {[catch {
             box values [expr {$x1 - 80}] $y0 $x1 $y1
             paint metal1
         }
+        left {
+            box values $gap $y0 [expr {$gap + 80}] $y1
+            paint metal1
+        }
+        top {
+            set yt [expr {1088 - $gap}]
+            box values 98 [expr {$yt - 120}] 178 $yt
+            paint metal2
+        }
         far {}
-        default {error "EBB_CASE_KIND must be gap, edge or far"}
+        default {error "EBB_CASE_KIND must be gap, edge, left, top or far"}
     }
     file mkdir $out
     cd $out
