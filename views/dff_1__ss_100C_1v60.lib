@@ -79,38 +79,38 @@ library ("ebb_scan__ss_100C_1v60") {
     }
 
     cell ("dff_1") {
-        area : 40.0384000;
-        cell_leakage_power : 0.0490279;
+        area : 27.5264000;
+        cell_leakage_power : 0.0456916;
         leakage_power () {
-            value : 0.0452240;
+            value : 0.0413868;
             when : "CLK&!D&!Q";
         }
         leakage_power () {
-            value : 0.0522832;
+            value : 0.0471733;
             when : "CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.0530309;
+            value : 0.0474429;
             when : "!CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.0452260;
+            value : 0.0411774;
             when : "!CLK&!D&!Q";
         }
         leakage_power () {
-            value : 0.0456537;
+            value : 0.0444519;
             when : "CLK&D&Q";
         }
         leakage_power () {
-            value : 0.0530051;
+            value : 0.0503003;
             when : "CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.0522616;
+            value : 0.0495984;
             when : "!CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.0455389;
+            value : 0.0440017;
             when : "!CLK&D&Q";
         }
         ff ("IQ","IQ_N") {
@@ -138,9 +138,9 @@ library ("ebb_scan__ss_100C_1v60") {
             voltage_name : "VPWR";
         }
         pin ("CLK") {
-            capacitance : 0.0018221;
-            rise_capacitance : 0.0018253;
-            fall_capacitance : 0.0018189;
+            capacitance : 0.0017332;
+            rise_capacitance : 0.0017367;
+            fall_capacitance : 0.0017296;
             clock : "true";
             direction : "input";
             max_transition : 0.6507428;
@@ -149,18 +149,18 @@ library ("ebb_scan__ss_100C_1v60") {
             internal_power () {
                 rise_power ("ebb_pwr_in_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
-                    values("0.0221723, 0.0219879, 0.0213929");
+                    values("0.0123797, 0.0121648, 0.0117513");
                 }
                 fall_power ("ebb_pwr_in_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
-                    values("0.0225424, 0.0222726, 0.0215047");
+                    values("0.0186315, 0.0183701, 0.0180504");
                 }
             }
         }
         pin ("D") {
-            capacitance : 0.0018936;
-            rise_capacitance : 0.0019040;
-            fall_capacitance : 0.0018833;
+            capacitance : 0.0020548;
+            rise_capacitance : 0.0020618;
+            fall_capacitance : 0.0020478;
             clock : "false";
             direction : "input";
             max_transition : 0.5000000;
@@ -173,14 +173,14 @@ library ("ebb_scan__ss_100C_1v60") {
                 rise_constraint ("ebb_con_2_2") {
                     index_1("0.0100000, 0.5000000");
                     index_2("0.0100000, 0.5000000");
-                    values("0.0849609, 0.2654297", \
-                           "-0.0647461, 0.1070068");
+                    values("0.1095703, 0.2890137", \
+                           "-0.0427002, 0.1331543");
                 }
                 fall_constraint ("ebb_con_2_2") {
                     index_1("0.0100000, 0.5000000");
                     index_2("0.0100000, 0.5000000");
-                    values("0.2736328, 0.4730713", \
-                           "0.0506104, 0.2500488");
+                    values("0.2915771, 0.4889648", \
+                           "0.0864990, 0.2833740");
                 }
             }
             timing () {
@@ -190,14 +190,14 @@ library ("ebb_scan__ss_100C_1v60") {
                 rise_constraint ("ebb_con_2_2") {
                     index_1("0.0100000, 0.5000000");
                     index_2("0.0100000, 0.5000000");
-                    values("-0.0512695, -0.2167969", \
-                           "0.0942383, -0.0629883");
+                    values("-0.0581055, -0.2197266", \
+                           "0.0795898, -0.0781250");
                 }
                 fall_constraint ("ebb_con_2_2") {
                     index_1("0.0100000, 0.5000000");
                     index_2("0.0100000, 0.5000000");
-                    values("0.0078125, -0.1909180", \
-                           "0.2031250, 0.0024414");
+                    values("-0.0659180, -0.2626953", \
+                           "0.1137695, -0.0805664");
                 }
             }
         }
@@ -213,16 +213,16 @@ library ("ebb_scan__ss_100C_1v60") {
                 rise_power ("ebb_pwr_out_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0406068, 0.0444980, 0.0705411", \
-                           "0.0404271, 0.0443183, 0.0703319", \
-                           "0.0398701, 0.0437613, 0.0689855");
+                    values("0.0311742, 0.0350564, 0.0611684", \
+                           "0.0309656, 0.0348478, 0.0609589", \
+                           "0.0305785, 0.0344604, 0.0605246");
                 }
                 fall_power ("ebb_pwr_out_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0378831, 0.0342585, 0.0087735", \
-                           "0.0377036, 0.0340786, 0.0085937", \
-                           "0.0370863, 0.0334604, 0.0079733");
+                    values("0.0291886, 0.0254935, -0.0001991", \
+                           "0.0289697, 0.0252742, -0.0004183", \
+                           "0.0285152, 0.0248186, -0.0008688");
                 }
             }
             timing () {
@@ -232,30 +232,30 @@ library ("ebb_scan__ss_100C_1v60") {
                 cell_rise ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.6528396, 0.7251983, 1.1055082", \
-                           "0.7009054, 0.7732637, 1.1535748", \
-                           "0.9036430, 0.9760000, 1.3565865");
+                    values("0.4824577, 0.5384503, 0.8313023", \
+                           "0.5305347, 0.5865273, 0.8793902", \
+                           "0.7217496, 0.7777406, 1.0709376");
                 }
                 cell_fall ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.5916410, 0.6734595, 0.9381636", \
-                           "0.6402700, 0.7220831, 0.9867871", \
-                           "0.8415679, 0.9233750, 1.1881001");
+                    values("0.5017212, 0.5583146, 0.7643052", \
+                           "0.5499281, 0.6065110, 0.8124986", \
+                           "0.7363053, 0.7928651, 0.9990038");
                 }
                 rise_transition ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0696660, 0.1434345, 0.6264369", \
-                           "0.0696730, 0.1434333, 0.6264379", \
-                           "0.0696755, 0.1435379, 0.6265386");
+                    values("0.0595698, 0.1157019, 0.4753063", \
+                           "0.0595713, 0.1157011, 0.4753118", \
+                           "0.0595630, 0.1157975, 0.4754767");
                 }
                 fall_transition ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0935069, 0.1463233, 0.3594920", \
-                           "0.0935114, 0.1463153, 0.3594907", \
-                           "0.0935045, 0.1463604, 0.3595167");
+                    values("0.0721208, 0.1123179, 0.2733593", \
+                           "0.0721182, 0.1123180, 0.2733588", \
+                           "0.0721237, 0.1123464, 0.2734628");
                 }
             }
         }

@@ -79,38 +79,38 @@ library ("ebb_scan__tt_025C_1v80") {
     }
 
     cell ("dff_1") {
-        area : 40.0384000;
-        cell_leakage_power : 0.0445481;
+        area : 27.5264000;
+        cell_leakage_power : 0.0428583;
         leakage_power () {
-            value : 0.0411999;
+            value : 0.0398378;
             when : "CLK&!D&!Q";
         }
         leakage_power () {
-            value : 0.0460251;
+            value : 0.0446308;
             when : "CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.0464247;
+            value : 0.0472289;
             when : "!CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.0414004;
+            value : 0.0397370;
             when : "!CLK&!D&!Q";
         }
         leakage_power () {
-            value : 0.0454183;
+            value : 0.0423799;
             when : "CLK&D&Q";
         }
         leakage_power () {
-            value : 0.0475657;
+            value : 0.0446193;
             when : "CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.0428078;
+            value : 0.0420777;
             when : "!CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.0455429;
+            value : 0.0423549;
             when : "!CLK&D&Q";
         }
         ff ("IQ","IQ_N") {
@@ -138,9 +138,9 @@ library ("ebb_scan__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("CLK") {
-            capacitance : 0.0018670;
-            rise_capacitance : 0.0018699;
-            fall_capacitance : 0.0018642;
+            capacitance : 0.0017776;
+            rise_capacitance : 0.0017810;
+            fall_capacitance : 0.0017741;
             clock : "true";
             direction : "input";
             max_transition : 0.6507428;
@@ -149,18 +149,18 @@ library ("ebb_scan__tt_025C_1v80") {
             internal_power () {
                 rise_power ("ebb_pwr_in_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
-                    values("0.0279856, 0.0275801, 0.0270156");
+                    values("0.0156142, 0.0152080, 0.0149649");
                 }
                 fall_power ("ebb_pwr_in_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
-                    values("0.0288500, 0.0283519, 0.0279568");
+                    values("0.0237780, 0.0233085, 0.0231972");
                 }
             }
         }
         pin ("D") {
-            capacitance : 0.0019466;
-            rise_capacitance : 0.0019501;
-            fall_capacitance : 0.0019430;
+            capacitance : 0.0021050;
+            rise_capacitance : 0.0021073;
+            fall_capacitance : 0.0021027;
             clock : "false";
             direction : "input";
             max_transition : 0.5000000;
@@ -173,14 +173,14 @@ library ("ebb_scan__tt_025C_1v80") {
                 rise_constraint ("ebb_con_2_2") {
                     index_1("0.0100000, 0.5000000");
                     index_2("0.0100000, 0.5000000");
-                    values("0.0403564, 0.1562256", \
-                           "-0.0478271, 0.0531738");
+                    values("0.0583008, 0.1731445", \
+                           "-0.0288574, 0.0757324");
                 }
                 fall_constraint ("ebb_con_2_2") {
                     index_1("0.0100000, 0.5000000");
                     index_2("0.0100000, 0.5000000");
-                    values("0.1741699, 0.3679688", \
-                           "0.0229248, 0.2177490");
+                    values("0.1828857, 0.3736084", \
+                           "0.0516357, 0.2428711");
                 }
             }
             timing () {
@@ -190,14 +190,14 @@ library ("ebb_scan__tt_025C_1v80") {
                 rise_constraint ("ebb_con_2_2") {
                     index_1("0.0100000, 0.5000000");
                     index_2("0.0100000, 0.5000000");
-                    values("-0.0244141, -0.1274414", \
-                           "0.0610352, -0.0297852");
+                    values("-0.0278320, -0.1254883", \
+                           "0.0483398, -0.0405273");
                 }
                 fall_constraint ("ebb_con_2_2") {
                     index_1("0.0100000, 0.5000000");
                     index_2("0.0100000, 0.5000000");
-                    values("-0.0068359, -0.1943359", \
-                           "0.1284180, -0.0600586");
+                    values("-0.0449219, -0.2314453", \
+                           "0.0727539, -0.1118164");
                 }
             }
         }
@@ -213,16 +213,16 @@ library ("ebb_scan__tt_025C_1v80") {
                 rise_power ("ebb_pwr_out_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0511330, 0.0560536, 0.0890972", \
-                           "0.0507286, 0.0556492, 0.0886922", \
-                           "0.0501798, 0.0551001, 0.0881257");
+                    values("0.0390560, 0.0439737, 0.0770438", \
+                           "0.0386581, 0.0435758, 0.0766459", \
+                           "0.0384184, 0.0433357, 0.0764046");
                 }
                 fall_power ("ebb_pwr_out_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0480357, 0.0433855, 0.0110914", \
-                           "0.0476022, 0.0429514, 0.0106567", \
-                           "0.0469573, 0.0423032, 0.0100051");
+                    values("0.0369432, 0.0321990, -0.0004543", \
+                           "0.0365033, 0.0317587, -0.0008933", \
+                           "0.0361820, 0.0314345, -0.0012061");
                 }
             }
             timing () {
@@ -232,30 +232,30 @@ library ("ebb_scan__tt_025C_1v80") {
                 cell_rise ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.3954026, 0.4431035, 0.7038333", \
-                           "0.4365269, 0.4842300, 0.7449658", \
-                           "0.5624638, 0.6101909, 0.8710457");
+                    values("0.2911752, 0.3289258, 0.5365330", \
+                           "0.3325541, 0.3703056, 0.5779509", \
+                           "0.4421397, 0.4798940, 0.6876917");
                 }
                 cell_fall ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.3617107, 0.4143749, 0.5814035", \
-                           "0.4037095, 0.4563669, 0.6233856", \
-                           "0.5253899, 0.5780757, 0.7451610");
+                    values("0.3138475, 0.3533455, 0.4898109", \
+                           "0.3553104, 0.3947921, 0.5312571", \
+                           "0.4590962, 0.4985974, 0.6352970");
                 }
                 rise_transition ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0441653, 0.0958396, 0.4392550", \
-                           "0.0441479, 0.0958467, 0.4392571", \
-                           "0.0441641, 0.0959429, 0.4392847");
+                    values("0.0382382, 0.0788606, 0.3474222", \
+                           "0.0382433, 0.0788835, 0.3474338", \
+                           "0.0382577, 0.0789589, 0.3474872");
                 }
                 fall_transition ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0601853, 0.0932015, 0.2225095", \
-                           "0.0601938, 0.0932010, 0.2225072", \
-                           "0.0602323, 0.0933188, 0.2225619");
+                    values("0.0504548, 0.0778699, 0.1793111", \
+                           "0.0504539, 0.0778739, 0.1793096", \
+                           "0.0505314, 0.0780027, 0.1794507");
                 }
             }
         }
