@@ -54,6 +54,6 @@ XMmp_fb_4 s1 s2 a4 VPB sky130_fd_pr__pfet_01v8_hvt w=0.59 l=0.15
 XMmn_fb_3 s1 s2 b4 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMmn_fb_4 b4 clkb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * I5: Q = !s1
-XMmn_out_1 Q s1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.60 l=0.15
-XMmp_out_1 Q s1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.89 l=0.15
+XMmn_out_1 Q s1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.61 l=0.15
+XMmp_out_1 Q s1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.96 l=0.15
 .ends dff_1
