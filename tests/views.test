@@ -600,13 +600,13 @@ test views-report-1.2 {bilinear interpolation: exact on table points, linear bet
         [rp::interp2 $ix1 $ix2 $v 0.2 2]] {format %.3f $x}
 } -result {10.000 60.000 30.000 40.000}
 
-test views-report-1.3 {the report of dff_1: every figure row of both tables (12 each), the kit cell, the command and commit} -body {
+test views-report-1.3 {the report of dff_1: every figure row of both tables (12 in the first, 15 in the same-bench table), the kit cell, the command and commit} -body {
     set f [vt::tmp r.md]
     lassign [ebbtest::run tclsh [file join $vt::root flow 8_report.tcl] dff_1 -out $f] rc out
     set t [vt::readf $f]
     list $rc [regexp {make report} $t] [regexp {commit [0-9a-f]{7}} $t] [regexp {dfxtp_1} $t] \
         [regexp -all {\n\| [A-Z][^|]+ \| -?[0-9.]+ (?:um2|ps|fJ|fF) \|} $t] [regexp {Shortfalls} $t]
-} -result {0 1 1 1 24 1}
+} -result {0 1 1 1 27 1}
 
 test views-report-1.4 {the committed reports/dff_1.md is what flow/8_report.tcl writes now} -body {
     set f [vt::tmp r.md]

@@ -72,7 +72,7 @@ program is in `checks/` (or `block/check_block.tcl`).
 | target | step | verdict |
 |---|---|---|
 | `make cells` | 1: draw each cell from its recipe (`flow/1_cell.tcl`, `ebb::cell`) | `tests/cell.test` |
-| `make drc` | 2: Magic drc(full) and the kit's KLayout deck on flattened contexts (between taps; abutment array) | `checks/drc.tcl` |
+| `make drc` | 2: Magic drc(full) and the kit's KLayout deck on flattened contexts: between taps; an abutment array with kit cells; the cell beside a copy of itself in all 16 orientation pairs (self-h) and stacked on a copy in all 16 (self-v) | `checks/drc.tcl` |
 | `make lvs` | 3: Magic extraction, netgen against `cells/<cell>.spice`, port order | `checks/lvs.tcl` |
 | `make rc` | 4: parasitic netlist, each net's capacitance against a C-only extraction | `checks/rc.tcl` |
 | `make func` | 5: ngspice on the parasitic netlist at tt and ss against iverilog on the Verilog model | `checks/func.tcl` |
@@ -83,7 +83,7 @@ program is in `checks/` (or `block/check_block.tcl`).
 | `make block` | the routed block `block/dff_block` and its sign-off | `block/check_block.tcl` |
 | `make pictures` | PNG pictures of each cell and of the routed block (KLayout, the kit's `sky130A.lyp`; `flow/10_pictures.py`) in `build/pictures/`, not committed; not part of `make all` | `tests/pictures.test` |
 | `make report` | `reports/dff_1.md` from the committed Liberty files | `tests/report.test` |
-| `make report-fair` | the kit's dfxtp_1 through the same extraction and bench at tt (about 7 minutes); not run by CI: its committed result `reports/kit_dfxtp_1_tt.dict` names the commit that made it | `tests/report.test` |
+| `make report-fair` | dff_1 (drawn from the sources) and the kit's dfxtp_1 through the same extraction and bench at tt in one run (about 7 minutes, the two characterisations at once); not run by CI: its committed result `reports/fair_dff_1_tt.dict` names the commit and code that made it, and `make report` writes the targets not met to `unmet/report.txt` | `tests/report.test` |
 
 Notes on Magic and the kit found while building these steps are in `docs/notes-on-the-tools.md`.
 
