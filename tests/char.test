@@ -52,6 +52,11 @@ set kit_tt   [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sk
 # Bisection on a toy function.
 
 proc toy_at {thr x} {expr {$x >= $thr}}
+test char-settle-1.1 {leakage run: after each ramp, flat points 0.02 ns apart at the ramp's level, none at or past the next ramp} -body {
+    # a ramp 0 -> 1.8 ending at 1.012 ns and one back ending at 5.012 ns (times in s); 3 points each
+    ebb::sim_::settle {0 0 1e-9 0 1.012e-9 1.8 1.05e-9 1.8 1.062e-9 0} 0.02 3
+} -result {0 0 1e-9 0 1.012e-9 1.8 1.032000e-09 1.8 1.05e-9 1.8 1.062e-9 0 1.082000e-09 0 1.102000e-09 0 1.122000e-09 0}
+
 test char-bisect-1.1 {bisection finds a threshold to within the bracket / 2^steps, on the passing side} -body {
     set b [ebb::sim_::bisect {toy_at 0.3} -1.0 2.0 12]
     set v [dict get $b value]; set f [dict get $b fail]

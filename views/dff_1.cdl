@@ -27,6 +27,6 @@ Mmp_fb_3 a4 clkp VPWR VPB pfet_01v8_hvt m=1 w=0.59 l=0.15 mult=1
 Mmp_fb_4 s1 s2 a4 VPB pfet_01v8_hvt m=1 w=0.59 l=0.15 mult=1
 Mmn_fb_3 s1 s2 b4 VNB nfet_01v8 m=1 w=0.42 l=0.15 mult=1
 Mmn_fb_4 b4 clkb VGND VNB nfet_01v8 m=1 w=0.42 l=0.15 mult=1
-Mmn_out_1 Q s1 VGND VNB nfet_01v8 m=1 w=0.60 l=0.15 mult=1
-Mmp_out_1 Q s1 VPWR VPB pfet_01v8_hvt m=1 w=0.89 l=0.15 mult=1
+Mmn_out_1 Q s1 VGND VNB nfet_01v8 m=1 w=0.61 l=0.15 mult=1
+Mmp_out_1 Q s1 VPWR VPB pfet_01v8_hvt m=1 w=0.96 l=0.15 mult=1
 .ENDS

@@ -21,7 +21,7 @@ module dff_1 (CLK, D, Q
     reg Q;
     always @(posedge CLK) Q <= D;
     specify
-        (posedge CLK => (Q : D)) = (0.329, 0.353);
-        $setuphold(posedge CLK, D, 0.183, -0.028);
+        (posedge CLK => (Q : D)) = (0.323, 0.354);
+        $setuphold(posedge CLK, D, 0.181, -0.028);
     endspecify
 endmodule

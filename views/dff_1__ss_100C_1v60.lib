@@ -80,37 +80,37 @@ library ("ebb_scan__ss_100C_1v60") {
 
     cell ("dff_1") {
         area : 27.5264000;
-        cell_leakage_power : 0.0456916;
+        cell_leakage_power : 0.0457935;
         leakage_power () {
-            value : 0.0413868;
+            value : 0.0415360;
             when : "CLK&!D&!Q";
         }
         leakage_power () {
-            value : 0.0471733;
+            value : 0.0473254;
             when : "CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.0474429;
+            value : 0.0475932;
             when : "!CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.0411774;
+            value : 0.0413271;
             when : "!CLK&!D&!Q";
         }
         leakage_power () {
-            value : 0.0444519;
+            value : 0.0445070;
             when : "CLK&D&Q";
         }
         leakage_power () {
-            value : 0.0503003;
+            value : 0.0503565;
             when : "CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.0495984;
+            value : 0.0496546;
             when : "!CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.0440017;
+            value : 0.0440484;
             when : "!CLK&D&Q";
         }
         ff ("IQ","IQ_N") {
@@ -138,9 +138,9 @@ library ("ebb_scan__ss_100C_1v60") {
             voltage_name : "VPWR";
         }
         pin ("CLK") {
-            capacitance : 0.0017332;
-            rise_capacitance : 0.0017367;
-            fall_capacitance : 0.0017296;
+            capacitance : 0.0017358;
+            rise_capacitance : 0.0017393;
+            fall_capacitance : 0.0017324;
             clock : "true";
             direction : "input";
             max_transition : 0.6507428;
@@ -149,11 +149,11 @@ library ("ebb_scan__ss_100C_1v60") {
             internal_power () {
                 rise_power ("ebb_pwr_in_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
-                    values("0.0123797, 0.0121648, 0.0117513");
+                    values("0.0122595, 0.0120437, 0.0116296");
                 }
                 fall_power ("ebb_pwr_in_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
-                    values("0.0186315, 0.0183701, 0.0180504");
+                    values("0.0185569, 0.0182942, 0.0179743");
                 }
             }
         }
@@ -173,14 +173,14 @@ library ("ebb_scan__ss_100C_1v60") {
                 rise_constraint ("ebb_con_2_2") {
                     index_1("0.0100000, 0.5000000");
                     index_2("0.0100000, 0.5000000");
-                    values("0.1095703, 0.2890137", \
-                           "-0.0427002, 0.1331543");
+                    values("0.1090576, 0.2885010", \
+                           "-0.0427002, 0.1326416");
                 }
                 fall_constraint ("ebb_con_2_2") {
                     index_1("0.0100000, 0.5000000");
                     index_2("0.0100000, 0.5000000");
-                    values("0.2915771, 0.4889648", \
-                           "0.0864990, 0.2833740");
+                    values("0.2890137, 0.4864014", \
+                           "0.0839355, 0.2808105");
                 }
             }
             timing () {
@@ -196,7 +196,7 @@ library ("ebb_scan__ss_100C_1v60") {
                 fall_constraint ("ebb_con_2_2") {
                     index_1("0.0100000, 0.5000000");
                     index_2("0.0100000, 0.5000000");
-                    values("-0.0659180, -0.2626953", \
+                    values("-0.0659180, -0.2622070", \
                            "0.1137695, -0.0805664");
                 }
             }
@@ -213,16 +213,16 @@ library ("ebb_scan__ss_100C_1v60") {
                 rise_power ("ebb_pwr_out_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0311742, 0.0350564, 0.0611684", \
-                           "0.0309656, 0.0348478, 0.0609589", \
-                           "0.0305785, 0.0344604, 0.0605246");
+                    values("0.0312832, 0.0351651, 0.0612846", \
+                           "0.0310720, 0.0349539, 0.0610731", \
+                           "0.0306754, 0.0345571, 0.0606598");
                 }
                 fall_power ("ebb_pwr_out_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0291886, 0.0254935, -0.0001991", \
-                           "0.0289697, 0.0252742, -0.0004183", \
-                           "0.0285152, 0.0248186, -0.0008688");
+                    values("0.0293131, 0.0256540, 0.0002165", \
+                           "0.0290980, 0.0254388, 0.0000009", \
+                           "0.0286585, 0.0249982, -0.0004427");
                 }
             }
             timing () {
@@ -232,30 +232,30 @@ library ("ebb_scan__ss_100C_1v60") {
                 cell_rise ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.4824577, 0.5384503, 0.8313023", \
-                           "0.5305347, 0.5865273, 0.8793902", \
-                           "0.7217496, 0.7777406, 1.0709376");
+                    values("0.4787378, 0.5301566, 0.7946822", \
+                           "0.5267896, 0.5782080, 0.8427432", \
+                           "0.7176927, 0.7691105, 1.0339774");
                 }
                 cell_fall ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.5017212, 0.5583146, 0.7643052", \
-                           "0.5499281, 0.6065110, 0.8124986", \
-                           "0.7363053, 0.7928651, 0.9990038");
+                    values("0.5025138, 0.5584748, 0.7642382", \
+                           "0.5508805, 0.6068285, 0.8125775", \
+                           "0.7374976, 0.7934284, 0.9992773");
                 }
                 rise_transition ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0595698, 0.1157019, 0.4753063", \
-                           "0.0595713, 0.1157011, 0.4753118", \
-                           "0.0595630, 0.1157975, 0.4754767");
+                    values("0.0574550, 0.1075371, 0.4278712", \
+                           "0.0574541, 0.1075409, 0.4278783", \
+                           "0.0574803, 0.1075823, 0.4281027");
                 }
                 fall_transition ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0721208, 0.1123179, 0.2733593", \
-                           "0.0721182, 0.1123180, 0.2733588", \
-                           "0.0721237, 0.1123464, 0.2734628");
+                    values("0.0744627, 0.1139794, 0.2715704", \
+                           "0.0744611, 0.1139860, 0.2715722", \
+                           "0.0744639, 0.1140154, 0.2717051");
                 }
             }
         }

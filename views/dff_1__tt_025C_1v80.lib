@@ -80,37 +80,37 @@ library ("ebb_scan__tt_025C_1v80") {
 
     cell ("dff_1") {
         area : 27.5264000;
-        cell_leakage_power : 0.0428583;
+        cell_leakage_power : 0.0429307;
         leakage_power () {
-            value : 0.0398378;
+            value : 0.0399159;
             when : "CLK&!D&!Q";
         }
         leakage_power () {
-            value : 0.0446308;
+            value : 0.0447122;
             when : "CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.0472289;
+            value : 0.0473121;
             when : "!CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.0397370;
+            value : 0.0398202;
             when : "!CLK&!D&!Q";
         }
         leakage_power () {
-            value : 0.0423799;
+            value : 0.0424466;
             when : "CLK&D&Q";
         }
         leakage_power () {
-            value : 0.0446193;
+            value : 0.0446848;
             when : "CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.0420777;
+            value : 0.0421408;
             when : "!CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.0423549;
+            value : 0.0424134;
             when : "!CLK&D&Q";
         }
         ff ("IQ","IQ_N") {
@@ -138,9 +138,9 @@ library ("ebb_scan__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("CLK") {
-            capacitance : 0.0017776;
-            rise_capacitance : 0.0017810;
-            fall_capacitance : 0.0017741;
+            capacitance : 0.0017803;
+            rise_capacitance : 0.0017837;
+            fall_capacitance : 0.0017769;
             clock : "true";
             direction : "input";
             max_transition : 0.6507428;
@@ -149,11 +149,11 @@ library ("ebb_scan__tt_025C_1v80") {
             internal_power () {
                 rise_power ("ebb_pwr_in_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
-                    values("0.0156142, 0.0152080, 0.0149649");
+                    values("0.0154626, 0.0150546, 0.0148114");
                 }
                 fall_power ("ebb_pwr_in_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
-                    values("0.0237780, 0.0233085, 0.0231972");
+                    values("0.0236841, 0.0232119, 0.0231003");
                 }
             }
         }
@@ -174,13 +174,13 @@ library ("ebb_scan__tt_025C_1v80") {
                     index_1("0.0100000, 0.5000000");
                     index_2("0.0100000, 0.5000000");
                     values("0.0583008, 0.1731445", \
-                           "-0.0288574, 0.0757324");
+                           "-0.0283447, 0.0757324");
                 }
                 fall_constraint ("ebb_con_2_2") {
                     index_1("0.0100000, 0.5000000");
                     index_2("0.0100000, 0.5000000");
-                    values("0.1828857, 0.3736084", \
-                           "0.0516357, 0.2428711");
+                    values("0.1813477, 0.3720703", \
+                           "0.0500977, 0.2408203");
                 }
             }
             timing () {
@@ -213,16 +213,16 @@ library ("ebb_scan__tt_025C_1v80") {
                 rise_power ("ebb_pwr_out_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0390560, 0.0439737, 0.0770438", \
-                           "0.0386581, 0.0435758, 0.0766459", \
-                           "0.0384184, 0.0433357, 0.0764046");
+                    values("0.0391892, 0.0441063, 0.0771882", \
+                           "0.0387846, 0.0437017, 0.0767835", \
+                           "0.0385335, 0.0434502, 0.0765299");
                 }
                 fall_power ("ebb_pwr_out_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0369432, 0.0321990, -0.0004543", \
-                           "0.0365033, 0.0317587, -0.0008933", \
-                           "0.0361820, 0.0314345, -0.0012061");
+                    values("0.0371573, 0.0324734, 0.0002496", \
+                           "0.0367273, 0.0320426, -0.0001835", \
+                           "0.0364246, 0.0317381, -0.0004943");
                 }
             }
             timing () {
@@ -232,30 +232,30 @@ library ("ebb_scan__tt_025C_1v80") {
                 cell_rise ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.2911752, 0.3289258, 0.5365330", \
-                           "0.3325541, 0.3703056, 0.5779509", \
-                           "0.4421397, 0.4798940, 0.6876917");
+                    values("0.2884652, 0.3228278, 0.5090564", \
+                           "0.3298092, 0.3641720, 0.5504388", \
+                           "0.4390951, 0.4734666, 0.6598978");
                 }
                 cell_fall ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.3138475, 0.3533455, 0.4898109", \
-                           "0.3553104, 0.3947921, 0.5312571", \
-                           "0.4590962, 0.4985974, 0.6352970");
+                    values("0.3151186, 0.3543027, 0.4909230", \
+                           "0.3567652, 0.3959307, 0.5325266", \
+                           "0.4606368, 0.4998152, 0.6365629");
                 }
                 rise_transition ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0382382, 0.0788606, 0.3474222", \
-                           "0.0382433, 0.0788835, 0.3474338", \
-                           "0.0382577, 0.0789589, 0.3474872");
+                    values("0.0364500, 0.0724245, 0.3110322", \
+                           "0.0364620, 0.0724444, 0.3110502", \
+                           "0.0364816, 0.0725161, 0.3111302");
                 }
                 fall_transition ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0504548, 0.0778699, 0.1793111", \
-                           "0.0504539, 0.0778739, 0.1793096", \
-                           "0.0505314, 0.0780027, 0.1794507");
+                    values("0.0521310, 0.0791146, 0.1778968", \
+                           "0.0521304, 0.0791137, 0.1779011", \
+                           "0.0521805, 0.0792121, 0.1780553");
                 }
             }
         }

@@ -18,25 +18,25 @@ CLK slew 0.122475 ns (clock energy).
 | figure | dff_1 | dfxtp_1 | dff_1 / kit |
 |---|---:|---:|---:|
 | Area | 27.5 um2 | 20.0 um2 | 1.37 |
-| CLK-to-Q, Q rising | 370.3 ps | 333.1 ps | 1.11 |
-| CLK-to-Q, Q falling | 394.8 ps | 322.9 ps | 1.22 |
+| CLK-to-Q, Q rising | 364.2 ps | 333.1 ps | 1.09 |
+| CLK-to-Q, Q falling | 395.9 ps | 322.9 ps | 1.23 |
 | Setup, D rising | 75.7 ps | 83.8 ps | 0.90 |
-| Setup, D falling | 242.9 ps | 199.8 ps | 1.22 |
-| Setup (greater of the two) | 242.9 ps | 199.8 ps | 1.22 |
+| Setup, D falling | 240.8 ps | 199.8 ps | 1.21 |
+| Setup (greater of the two) | 240.8 ps | 199.8 ps | 1.21 |
 | Hold, D rising | -40.5 ps | -60.3 ps | 0.67 |
 | Hold, D falling | -111.8 ps | -140.8 ps | 0.79 |
 | Hold (greater of the two) | -40.5 ps | -60.3 ps | 0.67 |
-| Clock energy per cycle (CLK rise + fall internal energy) | 38.5 fJ | 39.9 fJ | 0.97 |
+| Clock energy per cycle (CLK rise + fall internal energy) | 38.3 fJ | 39.9 fJ | 0.96 |
 | CLK capacitance | 1.78 fF | 1.79 fF | 0.99 |
 | D capacitance | 2.10 fF | 1.68 fF | 1.25 |
 
 Shortfalls against the kit's Liberty (printed, not failed):
 
 - Area: 27.5 um2 against 20.0 um2 (+7.5 um2)
-- CLK-to-Q, Q rising: 370.3 ps against 333.1 ps (+37.2 ps)
-- CLK-to-Q, Q falling: 394.8 ps against 322.9 ps (+71.9 ps)
-- Setup, D falling: 242.9 ps against 199.8 ps (+43.1 ps)
-- Setup (greater of the two): 242.9 ps against 199.8 ps (+43.1 ps)
+- CLK-to-Q, Q rising: 364.2 ps against 333.1 ps (+31.1 ps)
+- CLK-to-Q, Q falling: 395.9 ps against 322.9 ps (+73.0 ps)
+- Setup, D falling: 240.8 ps against 199.8 ps (+41.0 ps)
+- Setup (greater of the two): 240.8 ps against 199.8 ps (+41.0 ps)
 - Hold, D rising: -40.5 ps against -60.3 ps (+19.8 ps)
 - Hold, D falling: -111.8 ps against -140.8 ps (+29.0 ps)
 - Hold (greater of the two): -40.5 ps against -60.3 ps (+19.8 ps)
@@ -44,12 +44,12 @@ Shortfalls against the kit's Liberty (printed, not failed):
 
 ## dff_1 beside the kit's dfxtp_1 through the same extraction and the same bench
 
-Both columns come from one run, `make report-fair` at commit 7e9a5f7, corner tt (models tt, 25 C, 1.80 V)
-(the two characterisations at once, 394 s in all): dff_1 drawn by `ebb::cell` (flow/1_cell.tcl)
+Both columns come from one run, `make report-fair` at commit 3bbffca, corner tt (models tt, 25 C, 1.80 V)
+(the two characterisations at once, 373 s in all): dff_1 drawn by `ebb::cell` (flow/1_cell.tcl)
 from the sources of that commit into the run folder (1.1 s), the kit's dfxtp_1 copied
 read-only from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag/sky130_fd_sc_hd__dfxtp_1.mag; each extracted by
-`ebb::extract -rc` (dff_1 0.6 s, dfxtp_1 0.6 s), its RC netlist judged by checks/rc.tcl, and characterised
-by `ebb::sim` at tt with its default settings (dff_1 367 s, dfxtp_1 391 s, one ngspice thread each). The figures
+`ebb::extract -rc` (dff_1 0.5 s, dfxtp_1 0.6 s), its RC netlist judged by checks/rc.tcl, and characterised
+by `ebb::sim` at tt with its default settings (dff_1 351 s, dfxtp_1 370 s, one ngspice thread each). The figures
 are kept in reports/fair_dff_1_tt.dict, from which `make report` builds this table; CI does not re-run
 `make report-fair`, it only reads that file.
 The code that made these figures (16 files, rp::codefiles in flow/8_report.tcl) and the kit's layout are the same now as in that run (same git blobs).
@@ -64,29 +64,29 @@ printed but the hold target compares the figures themselves (the greater of D ri
 | figure | dff_1 | dfxtp_1 | dff_1 / dfxtp_1 | target | met |
 |---|---:|---:|---:|---|---|
 | Area | 27.53 um2 | 20.02 um2 | 1.375 | at most 1.00x | not met |
-| CLK-to-Q, Q rising | 370.3 ps | 350.6 ps | 1.056 | at most 1.00x | not met |
-| CLK-to-Q, Q falling | 394.8 ps | 363.4 ps | 1.086 | at most 1.00x | not met |
-| Q transition, Q rising | 78.9 ps | 59.9 ps | 1.317 | at most 1.10x | not met |
-| Q transition, Q falling | 77.9 ps | 34.8 ps | 2.239 | at most 1.10x | not met |
+| CLK-to-Q, Q rising | 364.2 ps | 350.6 ps | 1.039 | at most 1.00x | not met |
+| CLK-to-Q, Q falling | 395.9 ps | 363.4 ps | 1.090 | at most 1.00x | not met |
+| Q transition, Q rising | 72.4 ps | 59.9 ps | 1.209 | at most 1.10x | not met |
+| Q transition, Q falling | 79.1 ps | 34.8 ps | 2.275 | at most 1.10x | not met |
 | Setup, D rising | 75.7 ps | 102.9 ps | 0.736 | - | - |
-| Setup, D falling | 242.9 ps | 228.5 ps | 1.063 | - | - |
-| Setup (greater of the two) | 242.9 ps | 228.5 ps | 1.063 | - | - |
-| Greater setup + greater CLK-to-Q | 637.7 ps | 591.9 ps | 1.077 | at most 1.00x | not met |
+| Setup, D falling | 240.8 ps | 228.5 ps | 1.054 | - | - |
+| Setup (greater of the two) | 240.8 ps | 228.5 ps | 1.054 | - | - |
+| Greater setup + greater CLK-to-Q | 636.8 ps | 591.9 ps | 1.076 | at most 1.00x | not met |
 | Hold, D rising | -40.5 ps | -68.8 ps | 0.589 | - | - |
 | Hold, D falling | -111.8 ps | -141.1 ps | 0.792 | - | - |
 | Hold (greater of the two) | -40.5 ps | -68.8 ps | 0.589 | no greater than the kit's | not met |
-| Clock energy per cycle (CLK rise + fall internal energy) | 38.5 fJ | 42.2 fJ | 0.912 | at most 1.00x | met |
-| CLK capacitance | 1.78 fF | 2.04 fF | 0.871 | - | - |
+| Clock energy per cycle (CLK rise + fall internal energy) | 38.3 fJ | 42.2 fJ | 0.906 | at most 1.00x | met |
+| CLK capacitance | 1.78 fF | 2.04 fF | 0.873 | - | - |
 | D capacitance | 2.10 fF | 1.83 fF | 1.150 | - | - |
 | Metastability tau | not measured | not measured | - | at most the kit's | not measured: ebb::meta is not built (issue 6) |
 
 Targets not met (also on the unmet list, unmet/report.txt):
 
 - Area: 27.53 um2 against 20.02 um2, ratio 1.375, target at most 1.00x
-- CLK-to-Q, Q rising: 370.3 ps against 350.6 ps, ratio 1.056, target at most 1.00x
-- CLK-to-Q, Q falling: 394.8 ps against 363.4 ps, ratio 1.086, target at most 1.00x
-- Q transition, Q rising: 78.9 ps against 59.9 ps, ratio 1.317, target at most 1.10x
-- Q transition, Q falling: 77.9 ps against 34.8 ps, ratio 2.239, target at most 1.10x
-- Greater setup + greater CLK-to-Q: 637.7 ps against 591.9 ps, ratio 1.077, target at most 1.00x
+- CLK-to-Q, Q rising: 364.2 ps against 350.6 ps, ratio 1.039, target at most 1.00x
+- CLK-to-Q, Q falling: 395.9 ps against 363.4 ps, ratio 1.090, target at most 1.00x
+- Q transition, Q rising: 72.4 ps against 59.9 ps, ratio 1.209, target at most 1.10x
+- Q transition, Q falling: 79.1 ps against 34.8 ps, ratio 2.275, target at most 1.10x
+- Greater setup + greater CLK-to-Q: 636.8 ps against 591.9 ps, ratio 1.076, target at most 1.00x
 - Hold (greater of the two): -40.5 ps against -68.8 ps (+28.3 ps), ratio 0.589, target no greater than the kit's
 - Metastability tau: not measured: ebb::meta is not built (issue 6); target at most the kit's dfxtp_1's tau, both cells measured by ebb::meta in one run.
