@@ -2,26 +2,26 @@
 # dense template (lib/ebb/template.tcl, drawn by lib/ebb/cell.tcl).
 # The circuit is the hand-written schematic cells/dff_1.spice: clock inverters I1 (clkb)
 # and I2 (clkp), master input tristate T1 (m1 = !D while CLK is low), master inverter I3
-# (m2), master keeper T2, slave input tristate T3 (s1 = !m2 while CLK is high), slave
-# inverter I4 (s2), slave keeper T4, output inverter I5 (Q = !s1).
+# (m2), master keeper T2, slave input tristate T3 (s1 = !m1 while CLK is high), slave
+# inverter I4 (s2), slave keeper T4, output inverter I5 (Q = !s2): the slave node s1 drives
+# I4 alone, and I4 drives I5, as the kit's dfxtp_1 buffers its output.
 #
 # Columns (x from the nets, lib/ebb/cell.tcl ebb::cell_::plan), rows Bn Bp | Tp Tn.  The
 # clock-gated devices of the four tristates are paired across rows so that columns 1 and 4
 # each carry one clock on one poly line through all four rows (the only way a net crosses the
 # middle rail), and the data devices take columns 2 and 3:
-#   0  I3 (gate m1, m2 on the left edge)               | -
+#   0  I3 (gate m1, m2 on the left edge)               | - (I3's m1 line runs on up to the
+#                                                          top zone: m1 crosses the middle here)
 #   1  T1 n clock, T2 p clock | T3 p clock, T4 n clock: clkb on one line
-#   2  T1 n data (D), T2 p data (m2) | T3 p data (m2), T4 n data (s2): m2 from Bp to Tp
-#   3  T2 n data (m2), T1 p data (D) | T4 p data (s2), T3 n data (m2)
+#   2  T1 n data (D), T2 p data (m2) | T3 p data (m1), T4 n data (s2)
+#   3  T2 n data (m2), T1 p data (D) | T4 p data (s2), T3 n data (m1)
 #   4  T2 n clock, T1 p clock | T4 p clock, T3 n clock: clkp on one line
 #   5  I2 (gate clkb, clkp on its right)                | I4 (gate s1, s2 on its right)
-#   6  after a diffusion break: I1 (gate CLK)           | I5 (gate s1, Q on its right)
+#   6  after a diffusion break: I1 (gate CLK)           | I5 (gate s2, Q on its right)
 # Shared nodes: VGND/VPWR between columns 0-1 (bottom) and 4-5; m1 (bottom) and s1 (top)
-# between 2-3; bare stack nodes between 1-2 and 3-4.  I5 stands alone past the break so that
-# both of its S/D keep their own contacts (beside column 1 at a widened pitch it drew a bare
-# drain, and its Q fall transition was 2.2 times the kit's dfxtp_1's, make report-fair at
-# 7e9a5f7).  D and m2 cross in the bottom zone, s2 and m2 in the top zone: m2 goes round on
-# the met1 track over the pfet row and down through the bare nodes on li1.
+# between 2-3; bare stack nodes between 1-2 and 3-4.  D and m2 cross in the bottom zone, s2
+# and m1 in the top zone: m2 (m1) goes round on the met1 track over the pfet row and down
+# through the bare nodes on li1.  Sizes tried, and why 11 sites: reports/dff_1_layout.md.
 
 set r [dict create]
 dict set r ports {CLK D VGND VNB VPB VPWR Q}
@@ -32,7 +32,7 @@ dict set r sites 11
 # devices of one type) is one group: its bare node joins two devices of one W.
 dict set r sizes {
     mn_clk 0.42 mp_clk 0.64  mn_in 0.42 mp_in 0.59  mn_m 0.42 mp_m 0.59
-    mn_fb 0.42  mp_fb 0.59   mn_s 0.42  mp_s 0.59   mn_s2 0.42 mp_s2 0.59
+    mn_fb 0.42  mp_fb 0.59   mn_s 0.42  mp_s 0.59   mn_s2 0.61 mp_s2 0.96
     mn_out 0.61 mp_out 0.96
 }
 # device -> size group
@@ -57,12 +57,12 @@ dict set r rows {
             {XMmp_clk_1 CLK clkb VPWR} }
     }
     T {
-        p { -                          {XMmp_s_1 clkb VPWR a3}   {XMmp_s_2 m2 a3 s1}
+        p { -                          {XMmp_s_1 clkb VPWR a3}   {XMmp_s_2 m1 a3 s1}
             {XMmp_fb_4 s2 s1 a4}       {XMmp_fb_3 clkp a4 VPWR}  {XMmp_s2_1 s1 VPWR s2}
-            {XMmp_out_1 s1 VPWR Q} }
+            {XMmp_out_1 s2 VPWR Q} }
         n { -                          {XMmn_fb_4 clkb VGND b4}  {XMmn_fb_3 s2 b4 s1}
-            {XMmn_s_1 m2 s1 b3}        {XMmn_s_2 clkp b3 VGND}   {XMmn_s2_1 s1 VGND s2}
-            {XMmn_out_1 s1 VGND Q} }
+            {XMmn_s_1 m1 s1 b3}        {XMmn_s_2 clkp b3 VGND}   {XMmn_s2_1 s1 VGND s2}
+            {XMmn_out_1 s2 VGND Q} }
     }
 }
 # least pitches beyond the derived ones: room for the gate contacts and for the li1 that
@@ -72,7 +72,7 @@ dict set r rows {
 dict set r gaps {0 0.60 1 0.63 3 0.72 4 0.65}
 # gate contacts {COLUMN ROW ZONE DX Y ?ORIENT?}: y for the bottom half (mirrored in zone T)
 dict set r heads {
-    {0 Bn B 0.12 1.49}   {1 Bn B 0 1.05}
+    {0 Bn B 0.12 1.49}   {0 Bn T 0 1.3}       {1 Bn B 0 1.05}
     {2 Bn B -0.12 0.97}  {2 Bp B -0.12 1.535}  {3 Bn B 0.12 0.97}  {3 Bp B 0.12 1.535}
     {4 Bn B 0.17 1.485}  {5 Bn B -0.2 0.97 hh} {6 Bn B 0.12 1.19}
     {6 Tn T -0.2 1.165 vh}
@@ -102,16 +102,18 @@ dict set r wires {
     {li  clkb B 0.97  {c 2 -0.46} {h 1 Bn}}
     {m1  clkb B 0.97  {h 5 Bn} {sd 6 l n}}
     {m1  clkp B 1.485 {h 4 Bn} {sd 5 r n}}
-    {m1  s1   T 1.165 {sd 2 r n} {h 5 Tn} {h 6 Tn}}
+    {m1  s1   T 1.165 {sd 2 r n} {h 5 Tn}}
+    {li  s2   T 1.165 {sd 5 r n} {h 6 Tn}}
     {m1  s2   T 1.535 {h 3 Tp} {sd 5 r n}}
     {m1  s2   T 0.495 {mc 2 -0.46} {sd 5 r n}}
     {liv s2   T {c 2 -0.46} 0.495 0.97}
     {li  s2   T 0.97  {c 2 -0.46} {h 2 Tn}}
-    {m1  m2   T 2.225 {mc 2 -0.46} {mc 3 0.55}}
-    {liv m2   T {c 2 -0.46} 1.535 2.225}
-    {li  m2   T 1.535 {c 2 -0.46} {h 2 Tp}}
-    {liv m2   T {c 3 0.55} 0.97 2.225}
-    {li  m2   T 0.97  {c 3 0.55} {h 3 Tn}}
+    {m1  m1   T 2.225 {mc 0 0} {mc 2 -0.46} {mc 3 0.55}}
+    {liv m1   T {c 0 0} 1.3 2.225}
+    {liv m1   T {c 2 -0.46} 1.535 2.225}
+    {li  m1   T 1.535 {c 2 -0.46} {h 2 Tp}}
+    {liv m1   T {c 3 0.55} 0.97 2.225}
+    {li  m1   T 0.97  {c 3 0.55} {h 3 Tn}}
 }
 # pin shapes (li1) {NAME HALF x1 y1 x2 y2}, y for the half named: each holds an mcon on a
 # point of the li1 grid (x = 0.23 + 0.46k, y = 0.17 + 0.34k)

@@ -405,12 +405,12 @@ test lvs-fault-2.2 {CLK and D pin shapes swapped: LVS fails on the top-level pin
     list [lvst::summary $r] [regexp -line {^Final result: Top level cell failed pin matching\.$} $rep] \
         [lsort [lvst::pins $rep]] $same [lsort $diffs]
 } -result {{lvs FAIL items {netgen FAIL property ok port ok} rc PASS perrs {}} 1 {{CLK D} {D CLK}} 1 {{CLK D} {D CLK}}}
-test lvs-fault-2.3 {the master's storage node m1 cut from I3's gates: LVS fails, one net more, m1 split} -body {
+test lvs-fault-2.3 {the master's storage node m1 cut from the gates of I3 and T3's data devices: LVS fails, one net more, m1 split} -body {
     set r [lvst::fault sim-lay-cut-m1.patch]
     set rep [dict get $r report]
     list [lvst::summary $r] [regexp -line {^Final result: Netlists do not match\.$} $rep] [lvst::nets $rep] \
         [lvst::gateonly [file join [dict get $r tree] build dff_1 3_lvs dff_1.spice]]
-} -result {{lvs FAIL items {netgen FAIL property ok port ok} rc PASS perrs {}} 1 {{22 21} m1} {{n p}}}
+} -result {{lvs FAIL items {netgen FAIL property ok port ok} rc PASS perrs {}} 1 {{22 21} m1} {{n n p p}}}
 test lvs-fault-2.4 {XMmp_clk_1 drawn 0.65 um (1.550 % of the mean): LVS alone fails, on its W} -body {
     lvst::summary [lvst::fault lvs-lay-wclk-past.patch 1]
 } -result {lvs FAIL items {netgen ok property FAIL port ok} rc PASS func PASS perrs {{Mmp_clk_1 w 0.65 0.64}}}
