@@ -12,6 +12,8 @@ Tool traps: ../shared/tool-facts.md (check them in our own tests; where a test f
 - Template (spec, "Under these commands"): height 5.44 um; VGND met1 rails centred on y=0 and y=5.44,
   VPWR met1 rail centred on y=2.72, all 0.48 um wide; width a multiple of 0.46 um; SITE `ebbdbl`
   0.46 x 5.44, SYMMETRY X Y, class CORE. Bottom half: nfets near y=0, pfets near 2.72; top half mirrored.
+  Dense rows of shared-diffusion gencell devices (lib/ebb/template.tcl, lib/ebb/cell.tcl; the README's
+  section "The cell template"); W nfet 0.36-0.61 um, pfet 0.42-0.96 um; no met2 in a cell.
   No taps inside; the kit's sky130_fd_sc_hd__tapvpwrvgnd_1 supplies them (one in each half, the top one flipped MX).
 - Pins on li1 tracks x = 0.23 + k*0.46, y = 0.17 + k*0.34.
 
@@ -19,7 +21,8 @@ Tool traps: ../shared/tool-facts.md (check them in our own tests; where a test f
 - `scripts/ebb.tcl`: Magic entry (`magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc scripts/ebb.tcl`).
 - `lib/ebb/`: the Tcl package `ebb` (one namespace, pkgIndex.tcl).
 - `cells/`: family recipes and hand-written schematics.
-- `flow/`: one script per step, numbered (1_cell, 2_drc, 3_lvs, 4_rc, 5_func, 6_char, 7_views, 8_viewcheck, 9_xor).
+- `flow/`: one script per step, numbered (1_cell, 2_drc, 3_lvs, 4_rc, 5_func, 6_char, 7_views, 8_viewcheck,
+  8_fair and 8_report (reports), 8_layout (width and sizes report), 9_xor, 10_pictures).
 - `checks/`: gate verdict programs. Each reads a step's report(s), prints one line per item and a final
   `PASS` or `FAIL: reason`, exits 0 only on pass. Missing/garbled/unparsed input is FAIL, never pass.
 - `block/`: the routed-block flow (`make block`).
