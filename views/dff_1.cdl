@@ -18,15 +18,15 @@ Mmp_fb_2 m1 m2 a2 VPB pfet_01v8_hvt m=1 w=0.59 l=0.15 mult=1
 Mmn_fb_1 m1 m2 b2 VNB nfet_01v8 m=1 w=0.42 l=0.15 mult=1
 Mmn_fb_2 b2 clkp VGND VNB nfet_01v8 m=1 w=0.42 l=0.15 mult=1
 Mmp_s_1 a3 clkb VPWR VPB pfet_01v8_hvt m=1 w=0.59 l=0.15 mult=1
-Mmp_s_2 s1 m2 a3 VPB pfet_01v8_hvt m=1 w=0.59 l=0.15 mult=1
-Mmn_s_1 s1 m2 b3 VNB nfet_01v8 m=1 w=0.42 l=0.15 mult=1
+Mmp_s_2 s1 m1 a3 VPB pfet_01v8_hvt m=1 w=0.59 l=0.15 mult=1
+Mmn_s_1 s1 m1 b3 VNB nfet_01v8 m=1 w=0.42 l=0.15 mult=1
 Mmn_s_2 b3 clkp VGND VNB nfet_01v8 m=1 w=0.42 l=0.15 mult=1
-Mmn_s2_1 s2 s1 VGND VNB nfet_01v8 m=1 w=0.42 l=0.15 mult=1
-Mmp_s2_1 s2 s1 VPWR VPB pfet_01v8_hvt m=1 w=0.59 l=0.15 mult=1
+Mmn_s2_1 s2 s1 VGND VNB nfet_01v8 m=1 w=0.61 l=0.15 mult=1
+Mmp_s2_1 s2 s1 VPWR VPB pfet_01v8_hvt m=1 w=0.96 l=0.15 mult=1
 Mmp_fb_3 a4 clkp VPWR VPB pfet_01v8_hvt m=1 w=0.59 l=0.15 mult=1
 Mmp_fb_4 s1 s2 a4 VPB pfet_01v8_hvt m=1 w=0.59 l=0.15 mult=1
 Mmn_fb_3 s1 s2 b4 VNB nfet_01v8 m=1 w=0.42 l=0.15 mult=1
 Mmn_fb_4 b4 clkb VGND VNB nfet_01v8 m=1 w=0.42 l=0.15 mult=1
-Mmn_out_1 Q s1 VGND VNB nfet_01v8 m=1 w=0.61 l=0.15 mult=1
-Mmp_out_1 Q s1 VPWR VPB pfet_01v8_hvt m=1 w=0.96 l=0.15 mult=1
+Mmn_out_1 Q s2 VGND VNB nfet_01v8 m=1 w=0.61 l=0.15 mult=1
+Mmp_out_1 Q s2 VPWR VPB pfet_01v8_hvt m=1 w=0.96 l=0.15 mult=1
 .ENDS

@@ -21,7 +21,7 @@ module dff_1 (CLK, D, Q
     reg Q;
     always @(posedge CLK) Q <= D;
     specify
-        (posedge CLK => (Q : D)) = (0.323, 0.354);
-        $setuphold(posedge CLK, D, 0.181, -0.028);
+        (posedge CLK => (Q : D)) = (0.385, 0.370);
+        $setuphold(posedge CLK, D, 0.205, 0.024);
     endspecify
 endmodule

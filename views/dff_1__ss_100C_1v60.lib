@@ -80,37 +80,37 @@ library ("ebb_scan__ss_100C_1v60") {
 
     cell ("dff_1") {
         area : 27.5264000;
-        cell_leakage_power : 0.0457935;
+        cell_leakage_power : 0.0485787;
         leakage_power () {
-            value : 0.0415360;
+            value : 0.0466990;
             when : "CLK&!D&!Q";
         }
         leakage_power () {
-            value : 0.0473254;
+            value : 0.0524893;
             when : "CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.0475932;
+            value : 0.0517451;
             when : "!CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.0413271;
+            value : 0.0461638;
             when : "!CLK&!D&!Q";
         }
         leakage_power () {
-            value : 0.0445070;
+            value : 0.0451383;
             when : "CLK&D&Q";
         }
         leakage_power () {
-            value : 0.0503565;
+            value : 0.0506801;
             when : "CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.0496546;
+            value : 0.0510168;
             when : "!CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.0440484;
+            value : 0.0446971;
             when : "!CLK&D&Q";
         }
         ff ("IQ","IQ_N") {
@@ -149,18 +149,18 @@ library ("ebb_scan__ss_100C_1v60") {
             internal_power () {
                 rise_power ("ebb_pwr_in_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
-                    values("0.0122595, 0.0120437, 0.0116296");
+                    values("0.0124649, 0.0122508, 0.0118394");
                 }
                 fall_power ("ebb_pwr_in_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
-                    values("0.0185569, 0.0182942, 0.0179743");
+                    values("0.0187404, 0.0184771, 0.0181491");
                 }
             }
         }
         pin ("D") {
-            capacitance : 0.0020548;
-            rise_capacitance : 0.0020618;
-            fall_capacitance : 0.0020478;
+            capacitance : 0.0020334;
+            rise_capacitance : 0.0020634;
+            fall_capacitance : 0.0020035;
             clock : "false";
             direction : "input";
             max_transition : 0.5000000;
@@ -173,14 +173,14 @@ library ("ebb_scan__ss_100C_1v60") {
                 rise_constraint ("ebb_con_2_2") {
                     index_1("0.0100000, 0.5000000");
                     index_2("0.0100000, 0.5000000");
-                    values("0.1090576, 0.2885010", \
-                           "-0.0427002, 0.1326416");
+                    values("0.1885254, 0.3854004", \
+                           "0.0342041, 0.2305664");
                 }
                 fall_constraint ("ebb_con_2_2") {
                     index_1("0.0100000, 0.5000000");
                     index_2("0.0100000, 0.5000000");
-                    values("0.2890137, 0.4864014", \
-                           "0.0839355, 0.2808105");
+                    values("0.3264404, 0.5253662", \
+                           "0.1157227, 0.3141357");
                 }
             }
             timing () {
@@ -190,14 +190,14 @@ library ("ebb_scan__ss_100C_1v60") {
                 rise_constraint ("ebb_con_2_2") {
                     index_1("0.0100000, 0.5000000");
                     index_2("0.0100000, 0.5000000");
-                    values("-0.0581055, -0.2197266", \
-                           "0.0795898, -0.0781250");
+                    values("-0.0590820, -0.2280273", \
+                           "0.0634766, -0.1088867");
                 }
                 fall_constraint ("ebb_con_2_2") {
                     index_1("0.0100000, 0.5000000");
                     index_2("0.0100000, 0.5000000");
-                    values("-0.0659180, -0.2622070", \
-                           "0.1137695, -0.0805664");
+                    values("0.0576172, -0.1040039", \
+                           "0.2197266, 0.0410156");
                 }
             }
         }
@@ -213,16 +213,16 @@ library ("ebb_scan__ss_100C_1v60") {
                 rise_power ("ebb_pwr_out_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0312832, 0.0351651, 0.0612846", \
-                           "0.0310720, 0.0349539, 0.0610731", \
-                           "0.0306754, 0.0345571, 0.0606598");
+                    values("0.0314197, 0.0353249, 0.0614687", \
+                           "0.0311987, 0.0351039, 0.0612474", \
+                           "0.0307397, 0.0346446, 0.0607674");
                 }
                 fall_power ("ebb_pwr_out_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0293131, 0.0256540, 0.0002165", \
-                           "0.0290980, 0.0254388, 0.0000009", \
-                           "0.0286585, 0.0249982, -0.0004427");
+                    values("0.0316409, 0.0281369, 0.0026816", \
+                           "0.0314345, 0.0279307, 0.0024757", \
+                           "0.0311042, 0.0276006, 0.0021458");
                 }
             }
             timing () {
@@ -232,30 +232,30 @@ library ("ebb_scan__ss_100C_1v60") {
                 cell_rise ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.4787378, 0.5301566, 0.7946822", \
-                           "0.5267896, 0.5782080, 0.8427432", \
-                           "0.7176927, 0.7691105, 1.0339774");
+                    values("0.5642928, 0.6040260, 0.8399102", \
+                           "0.6129455, 0.6526788, 0.8885628", \
+                           "0.8027937, 0.8425387, 1.0784241");
                 }
                 cell_fall ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.5025138, 0.5584748, 0.7642382", \
-                           "0.5508805, 0.6068285, 0.8125775", \
-                           "0.7374976, 0.7934284, 0.9992773");
+                    values("0.5695792, 0.5983502, 0.7225230", \
+                           "0.6176174, 0.6463918, 0.7705656", \
+                           "0.8084774, 0.8373026, 0.9615320");
                 }
                 rise_transition ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0574550, 0.1075371, 0.4278712", \
-                           "0.0574541, 0.1075409, 0.4278783", \
-                           "0.0574803, 0.1075823, 0.4281027");
+                    values("0.0426102, 0.0861863, 0.4067849", \
+                           "0.0426036, 0.0861867, 0.4067842", \
+                           "0.0426395, 0.0861965, 0.4067896");
                 }
                 fall_transition ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0744627, 0.1139794, 0.2715704", \
-                           "0.0744611, 0.1139860, 0.2715722", \
-                           "0.0744639, 0.1140154, 0.2717051");
+                    values("0.0331061, 0.0553947, 0.1920025", \
+                           "0.0330998, 0.0553950, 0.1920041", \
+                           "0.0332028, 0.0554888, 0.1920387");
                 }
             }
         }

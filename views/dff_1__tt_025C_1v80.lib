@@ -80,37 +80,37 @@ library ("ebb_scan__tt_025C_1v80") {
 
     cell ("dff_1") {
         area : 27.5264000;
-        cell_leakage_power : 0.0429307;
+        cell_leakage_power : 0.0430531;
         leakage_power () {
-            value : 0.0399159;
+            value : 0.0426162;
             when : "CLK&!D&!Q";
         }
         leakage_power () {
-            value : 0.0447122;
+            value : 0.0474008;
             when : "CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.0473121;
+            value : 0.0473161;
             when : "!CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.0398202;
+            value : 0.0424832;
             when : "!CLK&!D&!Q";
         }
         leakage_power () {
-            value : 0.0424466;
+            value : 0.0399982;
             when : "CLK&D&Q";
         }
         leakage_power () {
-            value : 0.0446848;
+            value : 0.0422413;
             when : "CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.0421408;
+            value : 0.0423833;
             when : "!CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.0424134;
+            value : 0.0399857;
             when : "!CLK&D&Q";
         }
         ff ("IQ","IQ_N") {
@@ -149,18 +149,18 @@ library ("ebb_scan__tt_025C_1v80") {
             internal_power () {
                 rise_power ("ebb_pwr_in_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
-                    values("0.0154626, 0.0150546, 0.0148114");
+                    values("0.0157238, 0.0153196, 0.0150795");
                 }
                 fall_power ("ebb_pwr_in_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
-                    values("0.0236841, 0.0232119, 0.0231003");
+                    values("0.0239155, 0.0234433, 0.0233337");
                 }
             }
         }
         pin ("D") {
-            capacitance : 0.0021050;
-            rise_capacitance : 0.0021073;
-            fall_capacitance : 0.0021027;
+            capacitance : 0.0021024;
+            rise_capacitance : 0.0021083;
+            fall_capacitance : 0.0020965;
             clock : "false";
             direction : "input";
             max_transition : 0.5000000;
@@ -173,14 +173,14 @@ library ("ebb_scan__tt_025C_1v80") {
                 rise_constraint ("ebb_con_2_2") {
                     index_1("0.0100000, 0.5000000");
                     index_2("0.0100000, 0.5000000");
-                    values("0.0583008, 0.1731445", \
-                           "-0.0283447, 0.0757324");
+                    values("0.0962402, 0.2500488", \
+                           "0.0147217, 0.1572510");
                 }
                 fall_constraint ("ebb_con_2_2") {
                     index_1("0.0100000, 0.5000000");
                     index_2("0.0100000, 0.5000000");
-                    values("0.1813477, 0.3720703", \
-                           "0.0500977, 0.2408203");
+                    values("0.2054443, 0.3997559", \
+                           "0.0654785, 0.2603027");
                 }
             }
             timing () {
@@ -190,14 +190,14 @@ library ("ebb_scan__tt_025C_1v80") {
                 rise_constraint ("ebb_con_2_2") {
                     index_1("0.0100000, 0.5000000");
                     index_2("0.0100000, 0.5000000");
-                    values("-0.0278320, -0.1254883", \
-                           "0.0483398, -0.0405273");
+                    values("-0.0317383, -0.1416016", \
+                           "0.0341797, -0.0766602");
                 }
                 fall_constraint ("ebb_con_2_2") {
                     index_1("0.0100000, 0.5000000");
                     index_2("0.0100000, 0.5000000");
-                    values("-0.0449219, -0.2314453", \
-                           "0.0727539, -0.1118164");
+                    values("0.0244141, -0.1142578", \
+                           "0.1269531, -0.0273438");
                 }
             }
         }
@@ -213,16 +213,16 @@ library ("ebb_scan__tt_025C_1v80") {
                 rise_power ("ebb_pwr_out_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0391892, 0.0441063, 0.0771882", \
-                           "0.0387846, 0.0437017, 0.0767835", \
-                           "0.0385335, 0.0434502, 0.0765299");
+                    values("0.0395418, 0.0444739, 0.0775812", \
+                           "0.0391049, 0.0440371, 0.0771442", \
+                           "0.0387935, 0.0437248, 0.0768306");
                 }
                 fall_power ("ebb_pwr_out_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0371573, 0.0324734, 0.0002496", \
-                           "0.0367273, 0.0320426, -0.0001835", \
-                           "0.0364246, 0.0317381, -0.0004943");
+                    values("0.0398416, 0.0354113, 0.0031817", \
+                           "0.0394376, 0.0350075, 0.0027780", \
+                           "0.0391816, 0.0347512, 0.0025219");
                 }
             }
             timing () {
@@ -232,30 +232,30 @@ library ("ebb_scan__tt_025C_1v80") {
                 cell_rise ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.2884652, 0.3228278, 0.5090564", \
-                           "0.3298092, 0.3641720, 0.5504388", \
-                           "0.4390951, 0.4734666, 0.6598978");
+                    values("0.3565543, 0.3847206, 0.5568375", \
+                           "0.3989334, 0.4270991, 0.5992164", \
+                           "0.5053558, 0.5335382, 0.7056575");
                 }
                 cell_fall ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.3151186, 0.3543027, 0.4909230", \
-                           "0.3567652, 0.3959307, 0.5325266", \
-                           "0.4606368, 0.4998152, 0.6365629");
+                    values("0.3496968, 0.3696955, 0.4531571", \
+                           "0.3910058, 0.4110103, 0.4944773", \
+                           "0.5002246, 0.5202600, 0.6037586");
                 }
                 rise_transition ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0364500, 0.0724245, 0.3110322", \
-                           "0.0364620, 0.0724444, 0.3110502", \
-                           "0.0364816, 0.0725161, 0.3111302");
+                    values("0.0292680, 0.0615171, 0.3011493", \
+                           "0.0292693, 0.0615173, 0.3011512", \
+                           "0.0292899, 0.0615481, 0.3011568");
                 }
                 fall_transition ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0521310, 0.0791146, 0.1778968", \
-                           "0.0521304, 0.0791137, 0.1779011", \
-                           "0.0521805, 0.0792121, 0.1780553");
+                    values("0.0226039, 0.0374463, 0.1260881", \
+                           "0.0226053, 0.0374534, 0.1260945", \
+                           "0.0226417, 0.0375039, 0.1261092");
                 }
             }
         }

@@ -191,6 +191,49 @@ proc ::ebb::views_::sane_mag {mag outdir} {
 }
 
 # ebb::views CELL -- write the views (see the file header). Returns the list of files written.
+# ::ebb::views_::mcons -- the li1-met1 contacts (viali) that the cell paints itself, in um.
+#   cell: the cell; result: list of {x1 y1 x2 y2}, read from the .mag that ebb::cell saved (rect
+#   units 0.01 um times magscale).  Magic's `lef write` describes no contact: a router that puts
+#   its own mcon on a pin's li1 does not see the cell's, and two overlapping mcons are not a square
+#   (the kit's KLayout deck, ct.1; found in the routed block, where OpenROAD dropped an mcon onto
+#   dff_1's D pin over the cell's own D contact).
+proc ::ebb::views_::mcons {cell} {
+    set mag [file join [::ebb::views_::builddir] $cell 1_cell $cell.mag]
+    if {![file exists $mag]} {error "ebb::views: no $mag"}
+    set fh [open $mag]; set t [read $fh]; close $fh
+    set num 1; set den 1
+    regexp -line {^magscale\s+(\d+)\s+(\d+)} $t - num den
+    set u [expr {0.01 * double($num) / $den}]
+    set out {}
+    set in 0
+    foreach line [split $t \n] {
+        if {[regexp {^<< (\S+) >>} $line - layer]} {set in [expr {$layer eq "viali"}]; continue}
+        if {$in && [regexp {^rect\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)} $line - a b c d]} {
+            lappend out [list [expr {$a * $u}] [expr {$b * $u}] [expr {$c * $u}] [expr {$d * $u}]]
+        }
+    }
+    if {![llength $out]} {error "ebb::views: $mag holds no li1-met1 contact (viali)"}
+    return $out
+}
+
+# ::ebb::views_::mcon_obs -- add the cell's contacts to the OBS of a LEF that Magic wrote, on the
+#   technology LEF's cut layer mcon.
+#   lef: the file; rects: list of {x1 y1 x2 y2} in um.  Fails if the LEF has no OBS section.
+proc ::ebb::views_::mcon_obs {lef rects} {
+    set fh [open $lef]; set t [read $fh]; close $fh
+    set lines [split $t \n]
+    set obs [lsearch -exact $lines "  OBS"]
+    if {$obs < 0} {error "ebb::views: $lef has no OBS section"}
+    set end [lsearch -exact -start $obs $lines "  END"]
+    if {$end < 0} {error "ebb::views: $lef: OBS section not closed"}
+    set add [list "      LAYER mcon ;"]
+    foreach r [lsort -real -index 1 [lsort -real -index 0 $rects]] {
+        lappend add [format "        RECT %.3f %.3f %.3f %.3f ;" {*}$r]
+    }
+    set lines [concat [lrange $lines 0 [expr {$end - 1}]] $add [lrange $lines $end end]]
+    set fh [open $lef w]; puts -nonewline $fh [join $lines \n]; close $fh
+}
+
 proc ::ebb::views {args} {
     if {[llength $args] != 1} {error "usage: ebb::views CELL"}
     set cell [lindex $args 0]
@@ -262,6 +305,7 @@ proc ::ebb::views {args} {
     # pin and OpenROAD's detailed router finds no access point to it (part block, DRT-0073).
     lef write [file join $out $cell]
     if {![file exists $lef] || [file size $lef] == 0} {error "ebb::views: Magic wrote no $lef"}
+    ::ebb::views_::mcon_obs $lef [::ebb::views_::mcons $cell]
     lappend written $lef
 
     set sitef [file join $out ebb_site.lef]
