@@ -53,7 +53,7 @@ Sizes (um): mn_clk 0.42, mp_clk 0.64, mn_in 0.42, mp_in 0.59, mn_m 0.42, mp_m 0.
 
 ### Run at commit 3bbffca (result committed in 395d4a5)
 
-I5 past the diffusion break (column 6) with its own S/D contacts; I5 n 0.61 / p 0.96.
+I5 past the diffusion break (column 6) with its own S/D contacts; I5 n 0.61 / p 0.96. The Q fall transition stays 2.3 times the kit's: the stacked T3 gives I5 a slow edge on s1, which it drives directly.
 
 Sizes (um): mn_clk 0.42, mp_clk 0.64, mn_in 0.42, mp_in 0.59, mn_m 0.42, mp_m 0.59, mn_fb 0.42, mp_fb 0.59, mn_s 0.42, mp_s 0.59, mn_s2 0.42, mp_s2 0.59, mn_out 0.61, mp_out 0.96.
 
@@ -68,3 +68,21 @@ Sizes (um): mn_clk 0.42, mp_clk 0.64, mn_in 0.42, mp_in 0.59, mn_m 0.42, mp_m 0.
 | Hold, D rising | -40.5 ps | -68.8 ps | 0.589 |
 | Hold, D falling | -111.8 ps | -141.1 ps | 0.792 |
 | Clock energy per cycle | 38.3 fJ | 42.2 fJ | 0.906 |
+
+### Run at commit bd71a33 (result committed in 16d8117)
+
+the output buffered as in the kit's dfxtp_1: T3 takes m1 (carried to the top half on column 0's poly line), I4 (n 0.61 / p 0.96) drives I5 from s2; Q transitions within 1.10x of the kit's, CLK-to-Q and setup slower (one stage more, and m1 now loads T3's gates and the crossing); kept.  Two I4 and I5 variants were first compared on a short bench (ebb::sim at tt with one slew and load point and 8 bisection steps, its figures not kept): I4 n 0.50 / p 0.75 and I4 0.61 / 0.96 with I5 n 0.50 / p 0.80 gave Q fall transitions about 40 ps and 41 ps against 37.5 ps here.
+
+Sizes (um): mn_clk 0.42, mp_clk 0.64, mn_in 0.42, mp_in 0.59, mn_m 0.42, mp_m 0.59, mn_fb 0.42, mp_fb 0.59, mn_s 0.42, mp_s 0.59, mn_s2 0.61, mp_s2 0.96, mn_out 0.61, mp_out 0.96.
+
+| figure | dff_1 | dfxtp_1 | ratio |
+|---|---:|---:|---:|
+| CLK-to-Q, Q rising | 427.1 ps | 350.6 ps | 1.218 |
+| CLK-to-Q, Q falling | 411.0 ps | 363.4 ps | 1.131 |
+| Q transition, rising | 61.5 ps | 59.9 ps | 1.027 |
+| Q transition, falling | 37.5 ps | 34.8 ps | 1.077 |
+| Setup, D rising | 157.3 ps | 102.9 ps | 1.528 |
+| Setup, D falling | 260.3 ps | 228.5 ps | 1.139 |
+| Hold, D rising | -76.7 ps | -68.8 ps | 1.113 |
+| Hold, D falling | -27.3 ps | -141.1 ps | 0.194 |
+| Clock energy per cycle | 38.8 fJ | 42.2 fJ | 0.918 |
