@@ -22,7 +22,7 @@ namespace eval lay {
     variable runs {
         {7e9a5f7 08d3594 {first drawing: I5 at column 0 beside column 1, where the widened shared node leaves it a bare drain; I5 n 0.60 / p 0.89}}
         {3bbffca 395d4a5 {I5 past the diffusion break (column 6) with its own S/D contacts; I5 n 0.61 / p 0.96. The Q fall transition stays 2.3 times the kit's: the stacked T3 gives I5 a slow edge on s1, which it drives directly}}
-        {bd71a33 16d8117 {the output buffered as in the kit's dfxtp_1: T3 takes m1 (carried to the top half on column 0's poly line), I4 (n 0.61 / p 0.96) drives I5 from s2; Q transitions within 1.10x of the kit's, CLK-to-Q and setup slower (one stage more, and m1 now loads T3's gates and the crossing); kept.  Two I4 and I5 variants were first compared on a short bench (ebb::sim at tt with one slew and load point and 8 bisection steps, its figures not kept): I4 n 0.50 / p 0.75 and I4 0.61 / 0.96 with I5 n 0.50 / p 0.80 gave Q fall transitions about 40 ps and 41 ps against 37.5 ps here}}
+        {bd71a33 16d8117 {the output buffered as in the kit's dfxtp_1: T3 takes m1 (carried to the top half on column 0's poly line), I4 (n 0.61 / p 0.96) drives I5 from s2; Q transitions within 1.10x of the kit's, CLK-to-Q and setup slower (one stage more, and m1 now loads T3's gates and the crossing); kept.  Before this run, I4 n 0.50 / p 0.75, and I4 n 0.61 / p 0.96 with I5 n 0.50 / p 0.80, were tried on a short bench (a scratch script outside the project: ebb::sim at tt, one slew and load point, fewer bisection steps); its figures are not reported here, and the sizes of this run were chosen from them}}
     }
     variable figs {
         cell_rise {CLK-to-Q, Q rising} ps 1000

@@ -71,7 +71,7 @@ Sizes (um): mn_clk 0.42, mp_clk 0.64, mn_in 0.42, mp_in 0.59, mn_m 0.42, mp_m 0.
 
 ### Run at commit bd71a33 (result committed in 16d8117)
 
-the output buffered as in the kit's dfxtp_1: T3 takes m1 (carried to the top half on column 0's poly line), I4 (n 0.61 / p 0.96) drives I5 from s2; Q transitions within 1.10x of the kit's, CLK-to-Q and setup slower (one stage more, and m1 now loads T3's gates and the crossing); kept.  Two I4 and I5 variants were first compared on a short bench (ebb::sim at tt with one slew and load point and 8 bisection steps, its figures not kept): I4 n 0.50 / p 0.75 and I4 0.61 / 0.96 with I5 n 0.50 / p 0.80 gave Q fall transitions about 40 ps and 41 ps against 37.5 ps here.
+the output buffered as in the kit's dfxtp_1: T3 takes m1 (carried to the top half on column 0's poly line), I4 (n 0.61 / p 0.96) drives I5 from s2; Q transitions within 1.10x of the kit's, CLK-to-Q and setup slower (one stage more, and m1 now loads T3's gates and the crossing); kept.  Before this run, I4 n 0.50 / p 0.75, and I4 n 0.61 / p 0.96 with I5 n 0.50 / p 0.80, were tried on a short bench (a scratch script outside the project: ebb::sim at tt, one slew and load point, fewer bisection steps); its figures are not reported here, and the sizes of this run were chosen from them.
 
 Sizes (um): mn_clk 0.42, mp_clk 0.64, mn_in 0.42, mp_in 0.59, mn_m 0.42, mp_m 0.59, mn_fb 0.42, mp_fb 0.59, mn_s 0.42, mp_s 0.59, mn_s2 0.61, mp_s2 0.96, mn_out 0.61, mp_out 0.96.
 
