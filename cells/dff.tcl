@@ -118,7 +118,7 @@ dict set r wires {
 # pin shapes (li1) {NAME HALF x1 y1 x2 y2}, y for the half named: each holds an mcon on a
 # point of the li1 grid (x = 0.23 + 0.46k, y = 0.17 + 0.34k)
 dict set r pins {
-    {CLK B 4.575 1.105 4.915 1.275}
+    {CLK B 4.575 1.025 4.915 1.355}
     {D   B 1.525 0.765 1.695 1.135}
     {Q   T 4.675 1.105 4.915 1.275}
 }

@@ -347,16 +347,16 @@ test lvs-fault-1.1 {two ports swapped in the schematic's .subckt line: LVS alone
     set r [lvst::fault lvs-sch-ports.patch]
     list [lvst::summary $r] [regexp -line {^port order: extracted \{CLK D VGND VNB VPB VPWR Q\} schematic \{D CLK VGND VNB VPB VPWR Q\} FAIL$} [dict get $r out]]
 } -result {{lvs FAIL items {netgen ok property ok port FAIL} rc PASS perrs {}} 1}
-test lvs-fault-1.2 {XMmn_m_1's L 0.1516 in the schematic (1.061 % of the mean): LVS alone fails, on its L} -body {
+test lvs-fault-1.2 {XMmn_clk_1's L 0.1516 in the schematic (1.061 % of the mean): LVS alone fails, on its L} -body {
     lvst::summary [lvst::fault lvs-sch-l-long-past.patch]
-} -result {lvs FAIL items {netgen ok property FAIL port ok} rc PASS perrs {{Mmn_m_1 l 0.15 0.1516}}}
-test lvs-fault-1.3 {XMmn_m_1's L 0.1515 in the schematic (0.995 %): LVS passes} -body {
+} -result {lvs FAIL items {netgen ok property FAIL port ok} rc PASS perrs {{Mmn_clk_1 l 0.15 0.1516}}}
+test lvs-fault-1.3 {XMmn_clk_1's L 0.1515 in the schematic (0.995 %): LVS passes} -body {
     lvst::summary [lvst::fault lvs-sch-l-long-inside.patch]
 } -result {lvs PASS items {netgen ok property ok port ok} rc PASS perrs {}}
-test lvs-fault-1.4 {XMmn_m_1's L 0.1485 in the schematic (1.005 %): LVS alone fails, on its L} -body {
+test lvs-fault-1.4 {XMmn_clk_1's L 0.1485 in the schematic (1.005 %): LVS alone fails, on its L} -body {
     lvst::summary [lvst::fault lvs-sch-l-short-past.patch]
-} -result {lvs FAIL items {netgen ok property FAIL port ok} rc PASS perrs {{Mmn_m_1 l 0.15 0.1485}}}
-test lvs-fault-1.5 {XMmn_m_1's L 0.1486 in the schematic (0.938 %): LVS passes} -body {
+} -result {lvs FAIL items {netgen ok property FAIL port ok} rc PASS perrs {{Mmn_clk_1 l 0.15 0.1485}}}
+test lvs-fault-1.5 {XMmn_clk_1's L 0.1486 in the schematic (0.938 %): LVS passes} -body {
     lvst::summary [lvst::fault lvs-sch-l-short-inside.patch]
 } -result {lvs PASS items {netgen ok property ok port ok} rc PASS perrs {}}
 test lvs-fault-1.6 {XMmp_clk_1's W 0.6465 in the schematic (1.010 %): LVS alone fails, on its W} -body {

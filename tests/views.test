@@ -164,7 +164,10 @@ test views-lef-1.4 {the LEF holds no date or time and two runs give the same byt
     list $rc2 [expr {$a eq $c}] [regexp {20[0-9][0-9]|[0-9]+:[0-9]+:[0-9]+|(Mon|Tue|Wed|Thu|Fri|Sat|Sun) } $a]
 } -result {0 1 0}
 
-test views-lef-1.5 {the LEF has one OBS section and the pins on li1 (signals) and met1 (VPWR, VGND)} -body {
+# D's pin holds its own met1 wire too (Magic writes every shape of the pin's net as pin geometry): the
+# wire that joins D's two gate contacts across the m1 strip, which a router may use without a contact
+# of its own.
+test views-lef-1.5 {the LEF has one OBS section and the pins on li1 (signals; D also on its met1 wire) and met1 (VPWR, VGND)} -body {
     lassign [vt::main] rc out b
     set lef [vc::lef_read [file join $b dff_1 7_views dff_1.lef]]
     set r [regexp -all {\n\s*OBS\s*\n} [vt::readf [file join $b dff_1 7_views dff_1.lef]]]
@@ -172,7 +175,7 @@ test views-lef-1.5 {the LEF has one OBS section and the pins on li1 (signals) an
         lappend r $p [lsort -unique [lmap x [dict get $lef pins $p] {lindex $x 0}]]
     }
     set r
-} -result {1 CLK li1 D li1 Q li1 VPWR {li1 met1} VGND {li1 met1}}
+} -result {1 CLK li1 D {li1 met1} Q li1 VPWR {li1 met1} VGND {li1 met1}}
 
 # ---------------------------------------------------------------------------------------------
 # Site LEF

@@ -80,37 +80,37 @@ library ("ebb_scan__ss_100C_1v60") {
 
     cell ("dff_1") {
         area : 27.5264000;
-        cell_leakage_power : 0.0485787;
+        cell_leakage_power : 0.0485912;
         leakage_power () {
-            value : 0.0466990;
+            value : 0.0467105;
             when : "CLK&!D&!Q";
         }
         leakage_power () {
-            value : 0.0524893;
+            value : 0.0525007;
             when : "CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.0517451;
+            value : 0.0517594;
             when : "!CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.0461638;
+            value : 0.0461753;
             when : "!CLK&!D&!Q";
         }
         leakage_power () {
-            value : 0.0451383;
+            value : 0.0451525;
             when : "CLK&D&Q";
         }
         leakage_power () {
-            value : 0.0506801;
+            value : 0.0506914;
             when : "CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.0510168;
+            value : 0.0510311;
             when : "!CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.0446971;
+            value : 0.0447085;
             when : "!CLK&D&Q";
         }
         ff ("IQ","IQ_N") {
@@ -138,9 +138,9 @@ library ("ebb_scan__ss_100C_1v60") {
             voltage_name : "VPWR";
         }
         pin ("CLK") {
-            capacitance : 0.0017358;
-            rise_capacitance : 0.0017393;
-            fall_capacitance : 0.0017324;
+            capacitance : 0.0017391;
+            rise_capacitance : 0.0017426;
+            fall_capacitance : 0.0017357;
             clock : "true";
             direction : "input";
             max_transition : 0.6507428;
@@ -149,18 +149,18 @@ library ("ebb_scan__ss_100C_1v60") {
             internal_power () {
                 rise_power ("ebb_pwr_in_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
-                    values("0.0124649, 0.0122508, 0.0118394");
+                    values("0.0124629, 0.0122487, 0.0118371");
                 }
                 fall_power ("ebb_pwr_in_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
-                    values("0.0187404, 0.0184771, 0.0181491");
+                    values("0.0187443, 0.0184808, 0.0181526");
                 }
             }
         }
         pin ("D") {
             capacitance : 0.0020334;
-            rise_capacitance : 0.0020634;
-            fall_capacitance : 0.0020035;
+            rise_capacitance : 0.0020633;
+            fall_capacitance : 0.0020034;
             clock : "false";
             direction : "input";
             max_transition : 0.5000000;
@@ -213,16 +213,16 @@ library ("ebb_scan__ss_100C_1v60") {
                 rise_power ("ebb_pwr_out_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0314197, 0.0353249, 0.0614687", \
-                           "0.0311987, 0.0351039, 0.0612474", \
-                           "0.0307397, 0.0346446, 0.0607674");
+                    values("0.0314177, 0.0353229, 0.0614667", \
+                           "0.0311966, 0.0351018, 0.0612453", \
+                           "0.0307374, 0.0346423, 0.0607651");
                 }
                 fall_power ("ebb_pwr_out_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0316409, 0.0281369, 0.0026816", \
-                           "0.0314345, 0.0279307, 0.0024757", \
-                           "0.0311042, 0.0276006, 0.0021458");
+                    values("0.0316389, 0.0281349, 0.0026797", \
+                           "0.0314324, 0.0279287, 0.0024736", \
+                           "0.0311019, 0.0275983, 0.0021435");
                 }
             }
             timing () {
@@ -232,30 +232,30 @@ library ("ebb_scan__ss_100C_1v60") {
                 cell_rise ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.5642928, 0.6040260, 0.8399102", \
-                           "0.6129455, 0.6526788, 0.8885628", \
-                           "0.8027937, 0.8425387, 1.0784241");
+                    values("0.5643073, 0.6040405, 0.8399248", \
+                           "0.6129587, 0.6526920, 0.8885760", \
+                           "0.8028116, 0.8425565, 1.0784419");
                 }
                 cell_fall ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.5695792, 0.5983502, 0.7225230", \
-                           "0.6176174, 0.6463918, 0.7705656", \
-                           "0.8084774, 0.8373026, 0.9615320");
+                    values("0.5695940, 0.5983651, 0.7225379", \
+                           "0.6176311, 0.6464056, 0.7705794", \
+                           "0.8084957, 0.8373208, 0.9615502");
                 }
                 rise_transition ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0426102, 0.0861863, 0.4067849", \
-                           "0.0426036, 0.0861867, 0.4067842", \
-                           "0.0426395, 0.0861965, 0.4067896");
+                    values("0.0426106, 0.0861861, 0.4067849", \
+                           "0.0426030, 0.0861869, 0.4067842", \
+                           "0.0426393, 0.0861966, 0.4067896");
                 }
                 fall_transition ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0331061, 0.0553947, 0.1920025", \
-                           "0.0330998, 0.0553950, 0.1920041", \
-                           "0.0332028, 0.0554888, 0.1920387");
+                    values("0.0331057, 0.0553945, 0.1920026", \
+                           "0.0331006, 0.0553955, 0.1920041", \
+                           "0.0332028, 0.0554889, 0.1920385");
                 }
             }
         }

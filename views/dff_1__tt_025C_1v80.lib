@@ -80,37 +80,37 @@ library ("ebb_scan__tt_025C_1v80") {
 
     cell ("dff_1") {
         area : 27.5264000;
-        cell_leakage_power : 0.0430531;
+        cell_leakage_power : 0.0430584;
         leakage_power () {
-            value : 0.0426162;
+            value : 0.0426196;
             when : "CLK&!D&!Q";
         }
         leakage_power () {
-            value : 0.0474008;
+            value : 0.0474074;
             when : "CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.0473161;
+            value : 0.0473225;
             when : "!CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.0424832;
+            value : 0.0424896;
             when : "!CLK&!D&!Q";
         }
         leakage_power () {
-            value : 0.0399982;
+            value : 0.0400079;
             when : "CLK&D&Q";
         }
         leakage_power () {
-            value : 0.0422413;
+            value : 0.0422446;
             when : "CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.0423833;
+            value : 0.0423834;
             when : "!CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.0399857;
+            value : 0.0399921;
             when : "!CLK&D&Q";
         }
         ff ("IQ","IQ_N") {
@@ -138,9 +138,9 @@ library ("ebb_scan__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("CLK") {
-            capacitance : 0.0017803;
-            rise_capacitance : 0.0017837;
-            fall_capacitance : 0.0017769;
+            capacitance : 0.0017836;
+            rise_capacitance : 0.0017870;
+            fall_capacitance : 0.0017802;
             clock : "true";
             direction : "input";
             max_transition : 0.6507428;
@@ -149,11 +149,11 @@ library ("ebb_scan__tt_025C_1v80") {
             internal_power () {
                 rise_power ("ebb_pwr_in_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
-                    values("0.0157238, 0.0153196, 0.0150795");
+                    values("0.0157213, 0.0153169, 0.0150765");
                 }
                 fall_power ("ebb_pwr_in_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
-                    values("0.0239155, 0.0234433, 0.0233337");
+                    values("0.0239204, 0.0234478, 0.0233380");
                 }
             }
         }
@@ -179,7 +179,7 @@ library ("ebb_scan__tt_025C_1v80") {
                 fall_constraint ("ebb_con_2_2") {
                     index_1("0.0100000, 0.5000000");
                     index_2("0.0100000, 0.5000000");
-                    values("0.2054443, 0.3997559", \
+                    values("0.2049316, 0.3997559", \
                            "0.0654785, 0.2603027");
                 }
             }
@@ -213,16 +213,16 @@ library ("ebb_scan__tt_025C_1v80") {
                 rise_power ("ebb_pwr_out_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0395418, 0.0444739, 0.0775812", \
-                           "0.0391049, 0.0440371, 0.0771442", \
-                           "0.0387935, 0.0437248, 0.0768306");
+                    values("0.0395393, 0.0444714, 0.0775787", \
+                           "0.0391022, 0.0440344, 0.0771415", \
+                           "0.0387906, 0.0437218, 0.0768276");
                 }
                 fall_power ("ebb_pwr_out_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0398416, 0.0354113, 0.0031817", \
-                           "0.0394376, 0.0350075, 0.0027780", \
-                           "0.0391816, 0.0347512, 0.0025219");
+                    values("0.0398391, 0.0354088, 0.0031792", \
+                           "0.0394349, 0.0350048, 0.0027753", \
+                           "0.0391786, 0.0347483, 0.0025189");
                 }
             }
             timing () {
@@ -232,30 +232,30 @@ library ("ebb_scan__tt_025C_1v80") {
                 cell_rise ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.3565543, 0.3847206, 0.5568375", \
-                           "0.3989334, 0.4270991, 0.5992164", \
-                           "0.5053558, 0.5335382, 0.7056575");
+                    values("0.3565637, 0.3847299, 0.5568469", \
+                           "0.3989421, 0.4271078, 0.5992251", \
+                           "0.5053696, 0.5335521, 0.7056713");
                 }
                 cell_fall ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.3496968, 0.3696955, 0.4531571", \
-                           "0.3910058, 0.4110103, 0.4944773", \
-                           "0.5002246, 0.5202600, 0.6037586");
+                    values("0.3497063, 0.3697051, 0.4531667", \
+                           "0.3910154, 0.4110193, 0.4944862", \
+                           "0.5002387, 0.5202740, 0.6037726");
                 }
                 rise_transition ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0292680, 0.0615171, 0.3011493", \
-                           "0.0292693, 0.0615173, 0.3011512", \
-                           "0.0292899, 0.0615481, 0.3011568");
+                    values("0.0292684, 0.0615171, 0.3011493", \
+                           "0.0292689, 0.0615175, 0.3011512", \
+                           "0.0292893, 0.0615482, 0.3011568");
                 }
                 fall_transition ("ebb_del_3_3") {
                     index_1("0.0100000, 0.1224745, 0.6507428");
                     index_2("0.0005000, 0.0034346, 0.0235923");
-                    values("0.0226039, 0.0374463, 0.1260881", \
-                           "0.0226053, 0.0374534, 0.1260945", \
-                           "0.0226417, 0.0375039, 0.1261092");
+                    values("0.0226041, 0.0374467, 0.1260881", \
+                           "0.0226052, 0.0374532, 0.1260944", \
+                           "0.0226426, 0.0375034, 0.1261094");
                 }
             }
         }
