@@ -84,6 +84,7 @@ program is in `checks/` (or `block/check_block.tcl`).
 | `make pictures` | PNG pictures of each cell and of the routed block (KLayout, the kit's `sky130A.lyp`; `flow/10_pictures.py`) in `build/pictures/`, not committed; not part of `make all` | `tests/pictures.test` |
 | `make report` | `reports/dff_1.md` from the committed Liberty files | `tests/report.test` |
 | `make report-fair` | dff_1 (drawn from the sources) and the kit's dfxtp_1 through the same extraction and bench at tt in one run (about 7 minutes, the two characterisations at once); not run by CI: its committed result `reports/fair_dff_1_tt.dict` names the commit and code that made it, and `make report` writes the targets not met to `unmet/report.txt` | `tests/report.test` |
+| `make report-layout` | `reports/dff_1_layout.md` (`flow/8_layout.tcl`): dff_1's least width from the planner and its drawn width, and the sizes tried with the `make report-fair` run behind each figure | `tests/layout.test` |
 
 Notes on Magic and the kit found while building these steps are in `docs/notes-on-the-tools.md`.
 
