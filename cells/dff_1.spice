@@ -1,5 +1,5 @@
 * dff_1: positive-edge D flip-flop, transistor-level schematic of ebb-scan.
-* Written by hand from the circuit below; not derived from any layout.
+* Written from the circuit below, device by device; not derived from any layout.
 * It is the LVS reference and the pre-layout simulation netlist.
 *
 * Circuit (static, tristate-inverter master-slave):

@@ -13,7 +13,7 @@
 # tests/faults/drc-met1-spacing-inside.patch (0.14 um). Expected answers come from the spacing rules
 # (met1 and met2 0.14 um: met1.2/met2.2 in Magic's sky130A deck, m1.2/m2.2 in the KLayout deck; npc
 # 0.27 um, npc.2 in the KLayout deck), the cases' drawn geometry and which edges meet in each context
-# (flow/2_drc_contexts.tcl's header), worked out by hand below, not from the code under test; the
+# (flow/2_drc_contexts.tcl's header), worked out in the comments below from the rules and the placements, not from the code under test; the
 # planted faults' geometry is measured in their GDS by tests/cases/drc/spaces.py (KLayout, no deck).
 #
 # Heavy runs (make drc-run, cell builds) are started up front, at most 2 at a time, and the tests

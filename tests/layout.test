@@ -1,7 +1,7 @@
 # layout.test -- reports/dff_1_layout.md (flow/8_layout.tcl): dff_1's width from the planner and
 # the sizes tried, each with the run that made its figures.
 #
-# Expected widths are added up here by hand from the template's pitches (bare 0.36, shared
+# Expected widths are sums written out in this file from the template's pitches (bare 0.36, shared
 # contact 0.44, with a W step 0.515, break 1.00, 0.50 to each edge) and the recipe's `gaps`;
 # expected figures are read here from the committed result files with git, not through the script.
 

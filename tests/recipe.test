@@ -300,7 +300,7 @@ test recipe-func-1.2 {the same check on the planted fault's extracted netlist (m
     lassign [rect::sim $nl] rc got
     expr {$got ne [rect::model $rect::steps]}
 } -result 1
-test recipe-func-1.3 {the latch model of this file, on steps written by hand} -body {
+test recipe-func-1.3 {the latch model of this file, on steps written out in this file} -body {
     rect::model {{0 1} {1 1} {0 0} {1 0} {0 1}}
 } -result {x 1 1 0 0}
 

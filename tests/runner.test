@@ -2,7 +2,7 @@
 #
 # all.tcl is copied into scratch trees (build/tests/<pid>/...) beside small fake .test files and a
 # scratch unmet/ folder, so that its root-relative unmet lookup reads the scratch list.  The
-# expected totals are counted by hand from the fake files written here, not by running all.tcl.
+# expected totals are counted from the fake files written here (each file's tests read one by one), not by running all.tcl.
 # .ci/run is copied with the two check programs into a scratch tree whose Makefile's `test` target
 # is a stand-in (printing a chosen closing line), and run on a small scratch kit folder as PDK_ROOT.
 # Its install stage (apt-get) is not run here; .ci/run runs it on every CI run.
@@ -49,7 +49,7 @@ proc runnertest::all {d args} {
     return [list $rc $last $out]
 }
 
-# Fake test files.  Counted by hand: pass 3 passed; fail 1 passed 1 failed; crash 0 passed
+# Fake test files.  Counted from their tests, one by one: pass 3 passed; fail 1 passed 1 failed; crash 0 passed
 # (no total) 1 failed; skip 1 passed 1 skipped (= failed); listed 1 passed 1 failed (listed).
 set runnertest::head "package require tcltest\nnamespace import ::tcltest::*\n"
 set runnertest::fake [dict create]

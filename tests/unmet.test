@@ -1,7 +1,7 @@
 # unmet.test -- tests of checks/unmet.tcl, the printer of the unmet list (unmet/*.txt).
 #
 # Scratch unmet folders are written under build/tests/<pid>/; the expected lines are written out
-# here by hand.  One case reads the project's own unmet/ folder and checks it with a parser of its
+# literally in this file.  One case reads the project's own unmet/ folder and checks it with a parser of its
 # own (a regular expression), not the printer's code.
 
 source [file join [file dirname [info script]] lib common.tcl]

@@ -1,6 +1,6 @@
 * lat_1: positive-level D latch (transparent while CLK is high), transistor-level schematic.
 * A test input of ebb-scan (tests/recipe.test), not a product cell: the second recipe drawn
-* by lib/ebb/cell.tcl, written by hand from the circuit below; not derived from any layout.
+* by lib/ebb/cell.tcl, written from the circuit below, device by device; not derived from any layout.
 *
 * Ports: CLK D VGND VNB VPB VPWR Q (the order of dff_1).
 * Circuit (static, tristate-inverter latch, one clock inverter; CLK itself gates the other

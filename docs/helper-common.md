@@ -15,8 +15,8 @@ Registry rules (binding):
 Other binding rules:
 - The machine has 8 cores shared by several sessions: run at most 2 heavy jobs at once; one thread per ngspice
   run; fixed seeds; limits by count (iterations, bisection steps), never by seconds.
-- Use a build folder of your own (the brief names it: `make BUILD=/tmp/<you>/build ...`, `EBB_BUILD=...`), never
-  /work/main/build, so that sessions do not overwrite each other's runs.
+- Use a build folder of your own, outside the repository (the brief names it: `make BUILD=<your folder>/build ...`,
+  `EBB_BUILD=...`), never the repository's own build/, so that sessions do not overwrite each other's runs.
 - Never write under $PDK_ROOT. Magic: `extract path DIR` before `extract all`; run Magic with
   `</dev/null` and catch every Tcl error with `exit 1` (Magic exits 0 after a Tcl error).
 - Commit only sources, small LEF/Liberty/Verilog/CDL files and short reports. Never GDS, .ext, .spef, .def, .log,
