@@ -1,6 +1,7 @@
 # ebb-scan top Makefile.
 #   make          build and sign off the default cell set (CELLS), then the block
-#   make test     the same, then every test; ends with "N passed, N failed"
+#   make test     the same, then every test (tests/build.test judges the build's exit code and each
+#                 gate's verdict); ends with "N passed, N failed"
 # Each part's targets live in mk/<part>.mk.
 
 SHELL := /bin/bash
@@ -19,6 +20,8 @@ all:
 
 include $(sort $(wildcard $(ROOT)/mk/*.mk))
 
+# The build's exit code goes to $(BUILD)/make-all.rc, which tests/build.test judges (a failing build
+# or gate is a failed test, not a line thrown away); then every test runs, the build's too.
 test:
-	-$(MAKE) -k all
+	@mkdir -p $(BUILD); rc=0; $(MAKE) -k all || rc=$$?; echo $$rc > $(BUILD)/make-all.rc
 	tclsh $(ROOT)/tests/all.tcl

@@ -16,6 +16,9 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 if {![info exists ::env(PDK_ROOT)]} {set ::env(PDK_ROOT) /nonexistent}
 source [file join $root lib ebb ebb.tcl]
+# the result-file reader of `make report` (rp::read_fair), without its main
+namespace eval rp {variable library_only 1}
+source [file join $here 8_report.tcl]
 
 namespace eval lay {
     # {run commit} {commit that committed its result} {what changed}
@@ -58,7 +61,7 @@ proc lay::recipe {{commit ""}} {
     return $r
 }
 
-# lay::widths -- plan the recipe; result: {need pitches kinds} with the gaps as given.
+# lay::plan -- plan a recipe with ebb::cell_::plan; result: {need pitches kinds}, with its gaps as given.
 proc lay::plan {r} {
     set pl [ebb::cell_::plan $r [dict get $r sizes]]
     set n [dict get $pl ncol]
@@ -75,14 +78,21 @@ proc lay::plan {r} {
 
 proc lay::sites {w} {return [expr {int(ceil($w / $::ebb::t::site - 1e-9))}]}
 
-# lay::fair -- the figures dict of the committed result file at a commit.
+# lay::fair -- a run's result file as committed at a commit, read and checked in full by
+#   rp::read_fair (flow/8_report.tcl); result: {run-commit figures kitcell}
 proc lay::fair {commit} {
-    set t [git show $commit:reports/fair_dff_1_tt.dict]
-    set body {}
-    foreach line [split $t \n] {if {[string index [string trim $line] 0] ne "#"} {append body $line \n}}
-    if {[catch {dict get $body figures} f]} {error "reports/fair_dff_1_tt.dict at $commit has no figures"}
-    if {[catch {dict get $body commit} c]} {error "reports/fair_dff_1_tt.dict at $commit names no commit"}
-    return [list $c $f [dict get $body kitcell]]
+    set kit sky130_fd_sc_hd__dfxtp_1
+    set f [file join $::root build layout-fair-$commit.dict]
+    file mkdir [file dirname $f]
+    set fh [open $f w]; puts -nonewline $fh [git show $commit:reports/fair_dff_1_tt.dict]; close $fh
+    try {
+        set d [rp::read_fair $f dff_1 $kit]
+    } on error err {
+        error "reports/fair_dff_1_tt.dict at $commit: $err"
+    } finally {
+        file delete $f
+    }
+    return [list [dict get $d commit] [dict get $d figures] $kit]
 }
 
 proc lay::main {argv} {

@@ -19,6 +19,9 @@ make setup all    # set up (apt-get packages, check the tools), build and sign o
 make test         # the same build, then every test; the last line is "N passed, N failed"
 ```
 
+`make test` records the build's exit code in `build/make-all.rc`; `tests/build.test` fails when the
+build or any gate failed (a verdict file missing or not PASS), so nothing of the build is thrown away.
+
 `make setup` runs `bash .ci/run setup`: `apt-get update`, `apt-get install -y` of the Debian packages
 the project's own scripts use (tcl, tcllib, patch, make, git, coreutils), then a check that every
 tool above is on PATH (a missing one is named and fails) and that `$PDK_ROOT` holds sky130A. The EDA
