@@ -77,12 +77,12 @@ proc ebb::cell_::_check {family params} {
         }
         if {![string is double -strict $v]} {error "ebb::cell: -w $g: width '$v' is not a number"}
         if {[string index $g 1] eq "n"} {
-            if {$v < 0.36 - 1e-9} {error "ebb::cell: -w $g $v: nfet W must be at least 0.36 um"}
+            if {$v < $::ebb::t::wn_min - 1e-9} {error "ebb::cell: -w $g $v: nfet W must be at least $::ebb::t::wn_min um"}
             if {$v > $::ebb::t::wn_max + 1e-9} {
                 error "ebb::cell: -w $g $v: nfet W above the template's $::ebb::t::wn_max um"
             }
         } else {
-            if {$v < 0.42 - 1e-9} {error "ebb::cell: -w $g $v: pfet W must be at least 0.42 um"}
+            if {$v < $::ebb::t::wp_min - 1e-9} {error "ebb::cell: -w $g $v: pfet W must be at least $::ebb::t::wp_min um"}
             if {$v > $::ebb::t::wp_max + 1e-9} {
                 error "ebb::cell: -w $g $v: pfet W above the template's $::ebb::t::wp_max um"
             }
@@ -523,7 +523,6 @@ proc ebb::cell_::heads {r pl} {
 # strip joining an nfet and a pfet S/D of the same net at the same place in one half.
 #   pl: plan
 proc ebb::cell_::straps {pl} {
-    variable rowsof
     set nodes [dict get $pl nodes]
     dict for {key v} $nodes {
         lassign [split $key ,] h t c side
@@ -556,8 +555,9 @@ proc ebb::cell_::straps {pl} {
     }
 }
 
-# ebb::cell_::rowrange -- the y range (bottom-half coordinates) of the narrower of the
-# devices at a node, used for li1 between two contacts of a stretched node.
+# ebb::cell_::rowrange -- the y range (bottom-half coordinates) of the narrowest device in a
+# row around a column (the column and its two neighbours): where a node's S/D li1 surely lies,
+# from which ebb::cell_::term extends li1 to a wire.
 proc ebb::cell_::rowrange {pl h t c} {
     set ws {}
     dict for {name d} [dict get $pl devs] {
