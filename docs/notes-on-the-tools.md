@@ -37,3 +37,27 @@ They add to ../shared/tool-facts.md, which this project does not edit.
 - The kit's CDL names devices `nfet_01v8` and `pfet_01v8_hvt`, while Magic's extraction gives
   `sky130_fd_pr__nfet_01v8`: block LVS against the CDL fails every kit cell; the kit's SPICE
   netlist (libs.ref/sky130_fd_sc_hd/spice) matches (mk/block.mk).
+
+## Found while drawing the dense template (issue 5)
+
+Each was seen on dff_1 at the commits named in the git log of lib/ebb/ and cells/dff.tcl.
+- gencell's `drain_proc` hook: a proc that draws nothing makes a bare drain. If it returns only the
+  gate's box, gencell's well and implants do not cover the bare diffusion, and Magic reads that p
+  diffusion back from GDS as a p tap. Returning the bare diffusion's extent fixes it, and the device
+  cell is then centred on its gate (lib/ebb/template.tcl, ebb::t::bare_drain).
+- gencell's pfet well surround (ruleset `sub_surround`, 0.18 um) is counted from the gate poly's end,
+  0.31 um past the diffusion; with the kit's nwell edge at 1.305 um a wide pfet's own nwell stuck out
+  of the cell's band. The parameter `sub_surround 0.05` keeps the device's well inside it.
+- Two S/D contacts of neighbouring devices that overlap in part are merged by Magic but fail the kit's
+  KLayout deck (licon.1, not a square); at a wider pitch one device draws a bare drain instead.
+- The kit's KLayout deck measures li1 spacing corner to corner (Euclidean); Magic's drc(full) let a
+  gate-contact pad 0.09 um diagonally from an S/D contact's li1 pass.
+- A bench with long holds and a coarse time step (ebb::sim's leakage run) lost dff_1's state at the
+  falling CLK edge at ss; the same netlist held it with a fine step. Flat PWL points after each edge
+  force fine steps through it.
+- netgen's W/L tolerance (1 %) is taken over the mean of the two values (tests/lvs.test, lvs-tol-1.1).
+- Magic's `lef write` writes every shape of a pin's net as pin geometry (D's met1 wire too) and no
+  contact. OpenROAD then put its own mcon on dff_1's D pin over the cell's D contact (ct.1 in the
+  routed block); the cell's contacts are now OBS on the cut layer mcon (lib/ebb/views.tcl).
+- `lef write -pinonly` gives only the label rectangle as the pin, and Magic's label over a licon shrinks
+  to the part of the rectangle that is plain li1 (D's pin came out 0.12 um tall), so it is not used.
