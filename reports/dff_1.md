@@ -44,12 +44,12 @@ Shortfalls against the kit's Liberty (printed, not failed):
 
 ## dff_1 beside the kit's dfxtp_1 through the same extraction and the same bench
 
-Both columns come from one run, `make report-fair` at commit ce63faa, corner tt (models tt, 25 C, 1.80 V)
-(the two characterisations at once, 342 s in all): dff_1 drawn by `ebb::cell` (flow/1_cell.tcl)
-from the sources of that commit into the run folder (0.7 s), the kit's dfxtp_1 copied
+Both columns come from one run, `make report-fair` at commit a3dfcad, corner tt (models tt, 25 C, 1.80 V)
+(the two characterisations at once, 355 s in all): dff_1 drawn by `ebb::cell` (flow/1_cell.tcl)
+from the sources of that commit into the run folder (1.1 s), the kit's dfxtp_1 copied
 read-only from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag/sky130_fd_sc_hd__dfxtp_1.mag; each extracted by
-`ebb::extract -rc` (dff_1 0.5 s, dfxtp_1 0.6 s), its RC netlist judged by checks/rc.tcl, and characterised
-by `ebb::sim` at tt with its default settings (dff_1 322 s, dfxtp_1 339 s, one ngspice thread each). The figures
+`ebb::extract -rc` (dff_1 0.4 s, dfxtp_1 0.5 s), its RC netlist judged by checks/rc.tcl, and characterised
+by `ebb::sim` at tt with its default settings (dff_1 331 s, dfxtp_1 352 s, one ngspice thread each). The figures
 are kept in reports/fair_dff_1_tt.dict, from which `make report` builds this table; CI does not re-run
 `make report-fair`, it only reads that file.
 The code that made these figures (16 files, rp::codefiles in flow/8_report.tcl) and the kit's layout are the same now as in that run (same git blobs).
